@@ -1,0 +1,83 @@
+loop gain of the csa, shaper, buffer and baseline loops, counting configuration
+xbias pd ib_csa1 ib_csa2 ib_csasf ib_shaper ib_buffer ib_gm ib_comparator ib_dac vbl vblp vdd vss ec_bias
+xcsa in csa_out ib_csa1 ib_csa2 ib_csasf vdd vss ec_csa
+xshaper csa_out sum sh_out vbl cal ib_shaper vdd vss ec_shaper
+xcomparator sh_out vth vbl cal trp trn comp ib_comparator vdd vss ec_comparator
+xdac t0 t1 t2 t3 t4 t5 cal trp trn ib_dac vdd vss ec_trim_dac
+xbuffer sh_out blh vblp acq park ib_buffer vdd vss ec_blh_buffer
+* baseline loop broken between the buffer and the transconductor
+vbreak blh blh_gm 0
+xgm blh_gm vbl sum park ib_gm vdd vss ec_blh_gm
+vss vss 0 0
+vdd vdd 0 {vdd}
+
+* detector and wire loads as in the channel
+cdet in vss 5p
+cw_csa csa_out vss 0.15p
+cw_sh sh_out vss 0.25p
+cw_blh blh_gm vss 0.05p
+cw_vbl vbl vss 0.3p
+
+* counting state: bias on, cal low, park and acq low, code 32, vth 2 mV over vbl
+vpd pd 0 0
+vcal cal 0 0
+vpark park 0 0
+vacq acq 0 0
+vt5 t5 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+evth vth 0 vbl 0 1 0.002
+
+* current injections, one for each break
+icsa 0 csa_out dc 0 ac 0
+ish 0 sh_out dc 0 ac 0
+ibuf 0 blh dc 0 ac 0
+iblh 0 blh_gm dc 0 ac 0
+
+.control
+save v(vbl) v(xcsa.out_n) v(csa_out) i(v.xcsa.vprobe) v(xshaper.oa) v(sh_out) i(v.xshaper.vprobe) v(xbuffer.out_n) v(blh) i(v.xbuffer.vprobe) v(blh_gm) i(vbreak)
+op
+let offset = 1000 * (v(sh_out) - v(vbl))
+echo "baseline_offset_mv = $&offset"
+
+* each loop alone: a 1 V run and a 1 A run
+alter @v.xcsa.vprobe[acmag] = 1
+ac dec 20 100 3g
+wrdata csa_v.dat v(xcsa.out_n) v(csa_out)
+alter @v.xcsa.vprobe[acmag] = 0
+alter @icsa[acmag] = 1
+ac dec 20 100 3g
+wrdata csa_i.dat i(v.xcsa.vprobe)
+alter @icsa[acmag] = 0
+
+alter @v.xshaper.vprobe[acmag] = 1
+ac dec 20 100 3g
+wrdata shaper_v.dat v(xshaper.oa) v(sh_out)
+alter @v.xshaper.vprobe[acmag] = 0
+alter @ish[acmag] = 1
+ac dec 20 100 3g
+wrdata shaper_i.dat i(v.xshaper.vprobe)
+alter @ish[acmag] = 0
+
+alter @v.xbuffer.vprobe[acmag] = 1
+ac dec 20 100 3g
+wrdata buffer_v.dat v(xbuffer.out_n) v(blh)
+alter @v.xbuffer.vprobe[acmag] = 0
+alter @ibuf[acmag] = 1
+ac dec 20 100 3g
+wrdata buffer_i.dat i(v.xbuffer.vprobe)
+alter @ibuf[acmag] = 0
+
+alter @vbreak[acmag] = 1
+ac dec 20 100 3g
+wrdata blh_v.dat v(blh) v(blh_gm)
+alter @vbreak[acmag] = 0
+alter @iblh[acmag] = 1
+ac dec 20 100 3g
+wrdata blh_i.dat i(vbreak)
+alter @iblh[acmag] = 0
+.endc
+.end

@@ -1,0 +1,59 @@
+"""Figures of the train bench: counting errors and baseline shifts, from train.dat."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+
+from measure.counting import count_errors, train_slots  # noqa: E402
+from measure.waveform import MeasureError, at, crossings, load  # noqa: E402
+
+US = 1e-6
+# pulse trains as the deck sends them: first pulse, period, count
+TRAIN_4FC = (22 * US, 0.2 * US, 100)
+NEGATIVE_SLOT = 50
+TRAIN_100FC = (47 * US, 0.2 * US, 100)
+TRAIN_4FC_AFTER = (67 * US, 0.2 * US, 10)
+TRAIN_10MHZ = (79 * US, 0.1 * US, 100)
+SHIFT_DELAY = 195e-9
+
+
+def figures(path, vdd):
+    time, wave = load(path, ["comp", "sh_out", "done", "peak", "base", "vbl"])
+    done = crossings(time, wave["done"], vdd / 2)
+    if done.size == 0 or done[0] > TRAIN_4FC[0] - 2 * US:
+        raise MeasureError("done did not rise before the calibration pulse")
+
+    slots = train_slots(*TRAIN_4FC, skip=(NEGATIVE_SLOT,))
+    slots += train_slots(*TRAIN_100FC) + train_slots(*TRAIN_4FC_AFTER)
+    # every edge between the first pulse and the end of the 5 MHz trains counts: quiet gaps expect none
+    start, end = TRAIN_4FC[0], TRAIN_4FC_AFTER[0] + TRAIN_4FC_AFTER[1] * TRAIN_4FC_AFTER[2]
+    edges = crossings(time, wave["comp"], vdd / 2)
+    edges = edges[(edges >= start) & (edges < end)]
+    errors = count_errors(edges, slots)
+
+    def shift(train):
+        first, period, count = train
+        before = at(time, wave["sh_out"], first - 5e-9)
+        after = at(time, wave["sh_out"], first + (count - 1) * period + SHIFT_DELAY)
+        return abs(after - before) * 1e3
+
+    gain = (at(time, wave["peak"], 21 * US) - at(time, wave["base"], 21 * US)) / 10.0 * 1e3
+    return {
+        "count_errors": errors,
+        "counted": int(edges.size),
+        "baseline_shift_mv": shift(TRAIN_100FC),
+        "baseline_shift_10mhz_mv": shift(TRAIN_10MHZ),
+        "threshold_gain_mv_fc": gain,
+        "t_done_us": (done[0] - 1 * US) / US,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    for name, value in figures(os.path.join(folder, "train.dat"), vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
