@@ -33,12 +33,12 @@ evth vth 0 vbl 0 1 0.002
 
 * current injections, one for each break
 icsa 0 csa_out dc 0 ac 0
-ish 0 sh_out dc 0 ac 0
+ish 0 xshaper.ob dc 0 ac 0
 ibuf 0 blh dc 0 ac 0
 iblh 0 blh_gm dc 0 ac 0
 
 .control
-save v(vbl) v(xcsa.out_n) v(csa_out) i(v.xcsa.vprobe) v(xshaper.oa) v(sh_out) i(v.xshaper.vprobe) v(xbuffer.out_n) v(blh) i(v.xbuffer.vprobe) v(blh_gm) i(vbreak)
+save v(vbl) v(xcsa.out_n) v(csa_out) i(v.xcsa.vprobe) v(xshaper.oa) v(xshaper.ob) i(v.xshaper.vprobe) v(xbuffer.out_n) v(blh) i(v.xbuffer.vprobe) v(blh_gm) i(vbreak)
 op
 let offset = 1000 * (v(sh_out) - v(vbl))
 echo "baseline_offset_mv = $&offset"
@@ -55,7 +55,7 @@ alter @icsa[acmag] = 0
 
 alter @v.xshaper.vprobe[acmag] = 1
 ac dec 20 100 3g
-wrdata shaper_v.dat v(xshaper.oa) v(sh_out)
+wrdata shaper_v.dat v(xshaper.oa) v(xshaper.ob)
 alter @v.xshaper.vprobe[acmag] = 0
 alter @ish[acmag] = 1
 ac dec 20 100 3g

@@ -7,19 +7,19 @@ vdd vdd 0 {vdd}
 * detector: 5 pF, triangular current pulses 2 ns wide (peak current = q / 1 ns)
 cdet in vss 5p
 * 4 fC x 100 at 5 MHz from 22 us; slot 50 carries one -100 fC pulse instead
-ia1 0 in pulse(0 4u 22u 1n 1n 0 200n)
-ia1s 0 in pulse(0 -4u 32u 1n 1n 0 200n)
-ia2 0 in pulse(0 4u 32.2u 1n 1n 0 200n)
-ia2s 0 in pulse(0 -4u 42u 1n 1n 0 200n)
+ia1 0 in pulse(0 4u 22u 1n 1n 1p 200n)
+ia1s 0 in pulse(0 -4u 32u 1n 1n 1p 200n)
+ia2 0 in pulse(0 4u 32.2u 1n 1n 1p 200n)
+ia2s 0 in pulse(0 -4u 42u 1n 1n 1p 200n)
 ineg 0 in pwl(0 0 32u 0 32.001u -100u 32.002u 0)
 * 100 fC x 100 at 5 MHz from 47 us, then ten 4 fC pulses from 200 ns after the last
-ib1 0 in pulse(0 100u 47u 1n 1n 0 200n)
-ib1s 0 in pulse(0 -100u 67u 1n 1n 0 200n)
-ic1 0 in pulse(0 4u 67u 1n 1n 0 200n)
-ic1s 0 in pulse(0 -4u 69u 1n 1n 0 200n)
+ib1 0 in pulse(0 100u 47u 1n 1n 1p 200n)
+ib1s 0 in pulse(0 -100u 67u 1n 1n 1p 200n)
+ic1 0 in pulse(0 4u 67u 1n 1n 1p 200n)
+ic1s 0 in pulse(0 -4u 69u 1n 1n 1p 200n)
 * 100 fC x 100 at 10 MHz from 79 us
-id1 0 in pulse(0 100u 79u 1n 1n 0 100n)
-id1s 0 in pulse(0 -100u 89u 1n 1n 0 100n)
+id1 0 in pulse(0 100u 79u 1n 1n 1p 100n)
+id1s 0 in pulse(0 -100u 89u 1n 1n 1p 100n)
 * 10 fC calibration pulse for the threshold generator
 ical 0 in pwl(0 0 20u 0 20.001u 10u 20.002u 0)
 
@@ -38,7 +38,7 @@ bvth vths 0 v = v(vbl) + (time < 20.1u ? 2m : 0.2 * (v(peak) - v(base)))
 rvth vths vth 1k
 
 .control
-save v(comp) v(xch.sh_out) i(vdd) v(done) v(peak) v(base) v(vbl)
+save v(comp) v(xch.sh_out) v(vdd) i(vdd) v(done) v(peak) v(base) v(vbl)
 tran 1n 89.4u
 wrdata train.dat v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(vbl)
 let p = -v(vdd) * i(vdd)

@@ -1,4 +1,4 @@
-wake-up from power-down, search, then a threshold staircase
+wake-up from power-down, search, then a threshold staircase (wake and mc)
 .include blocks/ec_channel.sp
 xch in vth vbl clk pd comp trim5 trim4 trim3 trim2 trim1 trim0 done vdd vss ec_channel
 vss vss 0 0
@@ -14,7 +14,7 @@ rclk clks clk 100
 cdet in vss 5p
 ical 0 in pwl(0 0 20u 0 20.001u 10u 20.002u 0)
 * staircase from 21 us, one pulse a microsecond: 0.5 fC, then 0.1 fC more each step up to 3.0 fC
-vtri tri 0 pulse(0 1 21u 1n 1n 0 1u)
+vtri tri 0 pulse(0 1 21u 1n 1n 1p 1u)
 bstair 0 in i = v(tri) * (0.5u + 0.1u * floor((time - 20.9u) / 1u))
 rtri tri 0 1meg
 

@@ -43,7 +43,7 @@ xmor rep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 * w = 10 x 32/30: 10 uA here matches 300 uA in 32 units of 10 um
 xmrep rep rep vss vss sky130_fd_pr__nfet_01v8 w=10.67 l=0.15 ad=3.09 as=3.09 pd=22.5 ps=22.5
 xrpark rep vblp vss sky130_fd_pr__res_high_po w=1 l=1
-* filter: the shaper sees vbl with a noise gain near 2, so the replica's noise is cut above 0.6 MHz
-xrf rep vbl vss sky130_fd_pr__res_high_po w=0.35 l=60
+* filter: the shaper sees vbl with a noise gain near 2, so the replica's noise is cut above 0.17 MHz
+xrf rep vbl vss sky130_fd_pr__res_high_po w=0.35 l=240
 xcf vbl vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 .ends ec_bias

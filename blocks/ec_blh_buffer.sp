@@ -62,7 +62,8 @@ xmsob2 so ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58
 xmsob3 so ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gain stage: nmos pair at 2.5 uA a side, 200 k from each output to a replica of the level
-* the follower needs: gain near 7, pole near 20 MHz, so c_l stays the dominant pole
+* the follower needs: gain near 7, pole near 20 MHz, so c_l stays the dominant pole. more gain
+* overloads this stage longer on each large pulse and raises the climb per pulse
 xmt0 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt1 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt2 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,21 +83,21 @@ xmlb3 x ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 xmlb4 x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrx1 xb vx vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrx2 x vx vss sky130_fd_pr__res_high_po w=0.35 l=200
-* replica of the follower, eight times wider at 2 uA, standing on the park level; the two
+* replica of the follower, 6.7 times wider at 2 uA, standing on the park level; the two
 * sink units take its current back out, so vblp and vbl do not move
 xmrt0 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrt1 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrt2 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrt3 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr vx vx vblp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmr vx vx vblp vss sky130_fd_pr__nfet_01v8_lvt w=13.3 l=0.5 nf=2 ad=3.86 as=3.86 pd=28 ps=28
 xmrs0 vblp ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrs1 vblp ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * four load units a side are fixed at 0.5 uA, the fifth is trimmed by a slow common-mode loop to
 * make the loads exactly half the tail, so no current crosses the 200 k pair on average and the
 * outputs' midpoint sits at vx. with most of the load fixed the outputs never collapse at power-up
-xrs1 xb cm vss sky130_fd_pr__res_high_po w=0.35 l=400
-xrs2 x cm vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrs1 xb cm vss sky130_fd_pr__res_high_po w=0.35 l=1600
+xrs2 x cm vss sky130_fd_pr__res_high_po w=0.35 l=1600
 xmct ctail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc1 cd cm ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc2 pg vx ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -106,20 +107,24 @@ xmcl2 pg cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * slew-limited output: a follower whose drain current is capped
-* up: 350 - 250 nA -> 0.02 V/us; down: 250 nA -> 0.05 V/us on 5 pF
-xmf top x out_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtop0 top ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtop1 top ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtop2 top ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtop3 top ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtop4 top ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtop5 top ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtop6 top ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* up: 350 - 300 nA -> 0.01 V/us; down: 300 nA -> 0.06 V/us on 5 pF. the up rate is half the
+* first-cut 0.02 V/us, which held c_l 2.7 mV over the baseline under a 100 fC train; a slower
+* up rate lifts the baseline further after a -100 fC pulse (design notes)
+* one device carries the cap so that top has little capacitance: every fF on top is 1 fC
+* dumped into c_l when the cap engages; a 250 nA rail unit 1.4 times wider gives 350 nA
+xmbq pq ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpq0 pq pq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpq1 pq pq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpq2 pq pq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpq3 pq pq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtop top pq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.588 l=8 ad=0.17 as=0.17 pd=1.76 ps=1.76
 xmdr0 nd ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdr1 nd ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdr2 nd ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdr3 nd ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdr4 nd ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdr5 nd ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmf top x out_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdd0 nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdd1 nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdd2 nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -146,7 +151,7 @@ xmta9 ta ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 xmta10 ta ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmta11 ta ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmta12 ta ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtas top acqb ta vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtas top acqb ta vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * loop probe: 0 V, a wire except in the loop-gain bench
 vprobe out_n out 0

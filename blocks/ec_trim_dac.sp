@@ -30,33 +30,39 @@ xcalp1 calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.
 xcaln2 calx calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xcalp2 calx calb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
-* bias: 10 uA in, 1.25 uA pmos gate line
-* mirrors ratio by finger count, equal finger widths, so the replica keeps its density at every corner
-xbn1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=17.2 ps=17.2
-xbn2 pb ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xbp1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* 20 uA against the 15 uA budget: the replica needs 5 uA a side at gm1's density;
+* the comparator uses about 205 of its 250 uA
+
+* bias: 10 uA in, 1.25 uA lvt pmos gate line
+* mirrors ratio by finger count at equal finger size, so the replica keeps its density at every
+* corner; large fingers, since the step follows this line's mismatch
+xbn1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xbn2 pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xbp1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * gm replica of the comparator's first stage
-* same lvt device and current density (2.5 uA on w/l 8 against 30 uA on w/l 96), gm = gm1/12
-xrt rs pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=8 ad=2.32 as=2.32 pd=17.2 ps=17.2
-xra da ga rs rs sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-xrb db gb rs rs sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-xda da da vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
-xdb db db vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
+* same lvt device and current density (5 uA on w/l 16 against 30 uA on w/l 96), gm = gm1/6
+* l = 1 for area: the pair's offset against its 46 mV input sets the step's spread
+xrt rs pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=9.28 as=9.28 pd=65.2 ps=65.2
+xra da ga rs rs sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xrb db gb rs rs sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=33.2 ps=33.2
 
-* replica input step: 1.25 uA through 30 kohm
-xxp gb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xrx gb ga vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+* replica input: 1.25 uA through 37 kohm, 46 mV
+xxp gb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xrx gb ga vss sky130_fd_pr__res_high_po w=0.35 l=35
 xxn ga ga vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-* difference of the replica currents, halved, into the reference diode
-xsa y da vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xsb pbn db vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xpbn pbn pbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xpy y pbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xpu y y vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=8 nf=12 ad=1.74 as=1.74 pd=13.2 ps=13.2
+* difference of the replica currents: one 1:1 subtraction, drains at equal voltage
+xdb db db vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xsb da db vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xdu da da vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
+* a quarter of it into the reference diode of the cells: 14 half units, i_u = i_diff/28
+xmu y da vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xpu y y vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=8 nf=14 ad=2.03 as=2.03 pd=15.2 ps=15.2
 
-* binary cells, unit finger i_u/2, sourced into trp or trn
+* binary cells, unit finger i_u/2 (about 0.1 uA), sourced into trp or trn
+* bit high sends its cell to trp: a higher code raises the trip point
+* half cell: trn while cal, trp while counting, so the search tests midpoints
 xuh dh y vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=2.16 ps=2.16
 xshp dh calb trp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xshn dh calx trn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2

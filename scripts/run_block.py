@@ -59,6 +59,8 @@ def main():
     os.makedirs(run_dir, exist_ok=True)
     with open(args.deck) as handle:
         title, body = handle.readline(), handle.read()
+    # every block is read in above, the channel too
+    body = re.sub(r"(?im)^\.include\s+\S*blocks/\S+\s*$", "", body)
     with open(os.path.join(run_dir, "run.sp"), "w") as handle:
         handle.write(title + header(args.corner, args.temp, args.vdd, args.mismatch, args.seed) + body.replace("$ROOT", ROOT))
     with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:

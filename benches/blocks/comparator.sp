@@ -158,7 +158,7 @@ meas tran out_rest_max max v(out) from=0.2u to=1u
 let i_vdd_ua = (i_comparator + i_dac)*1e6
 let i_comparator_ua = i_comparator*1e6
 let i_dac_ua = i_dac*1e6
-let rest_toggles = out_rest_max > $half
+let rest_toggles = out_rest_max gt $half
 print i_vdd_ua i_comparator_ua i_dac_ua rest_toggles
 
 * threshold pulse: smallest amplitude that fires, by bisection to 4 uV
@@ -177,7 +177,7 @@ foreach tn 10 12 16
     let ampv = $trip + $mid
     alter vamp dc = ampv
     tran 0.05n $tstop
-    if vecmax(v(out)) > $half
+    if vecmax(v(out)) gt $half
       set hi = "$mid"
     else
       set lo = "$mid"
@@ -201,6 +201,6 @@ meas tran big_rise when v(out)=$half rise=1
 meas tran big_fall when v(out)=$half fall=1
 meas tran big_late_max max v(out) from=300n to=400n
 let big_width_ns = (big_fall - big_rise)*1e9
-let big_ringing = big_late_max > $half
+let big_ringing = big_late_max gt $half
 print big_width_ns big_ringing
 .endc

@@ -22,7 +22,7 @@ def resistor_value(text):
 
 def figures(folder, temp_c):
     time, wave = load(os.path.join(folder, "noise_pulse.dat"), ["sh_out"])
-    gain, _ = pulse_gain(time, wave["sh_out"], 10e-9, 4.0, window=100e-9)
+    gain, peaking = pulse_gain(time, wave["sh_out"], 10e-9, 4.0, window=100e-9)
     freq, spectrum = load(os.path.join(folder, "noise_out.dat"), ["density"])
     v_rms = integrated_rms(freq, spectrum["density"])
     with open(os.path.join(folder, "resistor_ohm.txt")) as handle:
@@ -31,7 +31,7 @@ def figures(folder, temp_c):
     ratio = float(res["density"][0]) / thermal_density(resistance, temp_c)
     if not RESISTOR_BAND[0] <= ratio <= RESISTOR_BAND[1]:
         raise MeasureError(f"res_high_po noise is {ratio:.3f} of sqrt(4kTR): .noise does not model it")
-    return {"enc_e": enc_electrons(v_rms, gain), "noise_gain_mv_fc": gain,
+    return {"enc_e": enc_electrons(v_rms, gain), "noise_gain_mv_fc": gain, "noise_peaking_ns": peaking,
             "output_noise_uv": v_rms * 1e6, "resistor_noise_ratio": ratio}
 
 

@@ -23,13 +23,12 @@ def figures(path, vdd):
     if done.size == 0 or done[0] > TRAIN_4FC[0] - 2 * US:
         raise MeasureError("done did not rise before the calibration pulse")
 
-    slots = train_slots(*TRAIN_4FC, skip=(NEGATIVE_SLOT,))
-    slots += train_slots(*TRAIN_100FC) + train_slots(*TRAIN_4FC_AFTER)
-    # every edge between the first pulse and the end of the 5 MHz trains counts: quiet gaps expect none
-    start, end = TRAIN_4FC[0], TRAIN_4FC_AFTER[0] + TRAIN_4FC_AFTER[1] * TRAIN_4FC_AFTER[2]
+    # every edge from the first pulse on counts, so the quiet gap between the trains expects none
+    slots = train_slots(*TRAIN_4FC, skip=(NEGATIVE_SLOT,)) + train_slots(*TRAIN_100FC)
+    after = train_slots(*TRAIN_4FC_AFTER)
     edges = crossings(time, wave["comp"], vdd / 2)
-    edges = edges[(edges >= start) & (edges < end)]
-    errors = count_errors(edges, slots)
+    main = edges[(edges >= TRAIN_4FC[0]) & (edges < after[0][0])]
+    burst = edges[(edges >= after[0][0]) & (edges < after[-1][1])]
 
     def shift(train):
         first, period, count = train
@@ -39,8 +38,9 @@ def figures(path, vdd):
 
     gain = (at(time, wave["peak"], 21 * US) - at(time, wave["base"], 21 * US)) / 10.0 * 1e3
     return {
-        "count_errors": errors,
-        "counted": int(edges.size),
+        "count_errors": count_errors(main, slots),
+        "count_errors_after_burst": count_errors(burst, after),
+        "counted": int(main.size + burst.size),
         "baseline_shift_mv": shift(TRAIN_100FC),
         "baseline_shift_10mhz_mv": shift(TRAIN_10MHZ),
         "threshold_gain_mv_fc": gain,

@@ -1,4 +1,4 @@
-mismatch of the calibrated threshold: wake-up, search, then a threshold staircase
+wake-up under 100 fC pulses at 5 MHz, search, then a threshold staircase
 .include blocks/ec_channel.sp
 xch in vth vbl clk pd comp trim5 trim4 trim3 trim2 trim1 trim0 done vdd vss ec_channel
 vss vss 0 0
@@ -10,11 +10,14 @@ rpd pds pd 100
 vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clks clk 100
 
-* detector 5 pF; 10 fC at 20 us for the threshold generator
+* detector 5 pF; 100 fC pulses at 5 MHz from pd release until 19.7 us, so the search runs
+* under the detector's pulses; 10 fC at 20 us for the threshold generator
 cdet in vss 5p
+iwake 0 in pulse(0 100u 1.1u 1n 1n 1p 200n)
+iwakes 0 in pulse(0 -100u 19.7u 1n 1n 1p 200n)
 ical 0 in pwl(0 0 20u 0 20.001u 10u 20.002u 0)
 * staircase from 21 us, one pulse a microsecond: 0.5 fC, then 0.1 fC more each step up to 3.0 fC
-vtri tri 0 pulse(0 1 21u 1n 1n 0 1u)
+vtri tri 0 pulse(0 1 21u 1n 1n 1p 1u)
 bstair 0 in i = v(tri) * (0.5u + 0.1u * floor((time - 20.9u) / 1u))
 rtri tri 0 1meg
 

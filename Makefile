@@ -1,0 +1,58 @@
+CORNER ?= tt
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CHANNEL := signoff/channel.toml
+BLOCK_CORNERS := tt ss ff
+
+include rtl/Makefile.inc
+
+.PHONY: all sim wake mc blocks comparator cosim-check pytest test layout pex model datasheet clean
+
+all: cosim
+
+# whole channel, train bench
+sim: cosim
+	$(SIGNOFF) sim $(CHANNEL) train --corner $(CORNER)
+
+# power-down release to the end of calibration, with the logic co-simulated
+wake: cosim
+	$(SIGNOFF) sim $(CHANNEL) wake --corner $(CORNER)
+
+# fixed-seed mismatch of the calibrated offset
+mc: cosim
+	$(SIGNOFF) sim $(CHANNEL) mc --corner $(CORNER) --samples 16
+
+# each block's own bench at the three corners
+blocks: comparator
+	for deck in csa shaper buffer; do \
+	  for corner in $(BLOCK_CORNERS); do \
+	    echo "== $$deck $$corner"; $(PYTHON) scripts/run_block.py benches/blocks/$$deck.sp --corner $$corner || exit 1; \
+	  done; \
+	done
+
+# the comparator's pulse test: fires 0.3 fC over its static trip at every corner and temperature
+comparator:
+	for corner in $(BLOCK_CORNERS); do for temp in 0 27 85; do \
+	  echo "== comparator $$corner $$temp C"; \
+	  $(PYTHON) scripts/run_block.py benches/blocks/comparator.sp --corner $$corner --temp $$temp || exit 1; \
+	done; done
+
+cosim-check: cosim
+	ngspice -b benches/blocks/ctrl_cosim.sp | grep -E "^(t_done_us|trim_final|cosim_ok) "
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: cosim pytest
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+layout pex model datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

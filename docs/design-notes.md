@@ -1,0 +1,80 @@
+# Design notes
+
+Each entry is a failure met while designing the first cut: what was seen, its cause and the fix.
+Figures name the run that gave them; all are schematic simulations.
+
+## Shaper
+
+**The first shaper OTA had positive feedback.** The summing node went to the pair side whose drain
+drives the second stage, so the loop was regenerative and the output did not move for a 4 fC pulse
+(shaper block bench, tt). Fix: `sum` on the mirror's diode side, `vbl` on the other.
+
+**Open-loop gain of 28 dB.** The 0.35 um lvt pair had 0.3 V across it and a drain conductance of
+0.1 mS, so the first stage gave a gain of 7 (operating point of the shaper block bench, tt). Fix:
+0.5 um pair 80 um wide with its body on its source, loads widened to drop their V_GS; 41 dB open
+loop, and the closed-loop gain error fell to 3 %.
+
+**Parking Rin on vbl moved vbl by 30 mV.** During the search Rin's CSA end was tied to vbl; the
+shaper's input offset then drove 0.5 uA through Rin into vbl's 60 kOhm filter (static op of the
+loop netlist, ff). Fix: the switch shorts Rin instead, so nothing flows.
+
+## Baseline holder
+
+**A single current-limited stage cannot be both slew-limited and fast.** The first buffer was a
+current-mirror OTA whose output currents were the slew limits. Its bandwidth is bounded by
+SR/(2 pi n U_T), 40-55 kHz here (buffer block bench, all corners), below the 150 kHz the
+baseline loop needs. Fix: a gain stage of about 7 ahead of a follower whose drain current is
+capped (the structure of the reference thesis, "Fast binary front-end", section 5.3), with
+the common mode of the gain stage held at a replica of the follower's level.
+
+**Load-to-tail mismatch became offset.** With the gain stage's loads set by unit count, CLM left
+them 10 % above half the tail at ff, 85 C, and the excess crossed the 200 kOhm pair: 11 mV of
+systematic offset (buffer block bench, ff). Fix: a slow common-mode loop trims one load unit a
+side.
+
+**The common-mode loop latched at power-up.** From power-down the loads started off, the tail
+pulled both outputs to 0.05 V, the replica level was dragged down through the resistors and the
+loop's own pair had no headroom to recover (whole-channel wake run, tt). Fix: four of five load
+units a side are fixed, so the outputs cannot collapse.
+
+**The buffer's replica moved vbl.** Its 2.5 uA flowed into the park node, which is the bias
+generator's replica diode, and shifted vbl by 12 mV. Fix: two sink units return the current.
+
+**Idle acq units leaked 180 nA at ff, 85 C.** The acq switches sat on the source side of lvt
+units that stayed weakly on (buffer block bench, ff). Fix: switches on the drain side, standard vt.
+
+**The integrator's pmos pair was in triode.** The integrator output rests near 0.9 V, above what
+a pmos pair at a 0.6 V input common mode leaves; its dc gain was about 25 and the loop crossed at
+30 kHz (loop-gain run, tt). Fix: nmos pair, then longer devices and nmos cascodes; dc gain near
+1500 at every corner, crossover 160 kHz with 1.4 pF.
+
+**The baseline moved with the detector's current.** With an integrator gain of 184, the 2.5 uA
+that a 100 fC train at 5 MHz draws through Rf and Rin moved the baseline by 0.8 mV. The cascodes
+above cut this to about 0.1 mV.
+
+**Baseline shift under a 100 fC train.** At 0.02 V/us up and 0.05 V/us down (the first-cut
+rates), C_L stayed 2.7 mV over the baseline under a 100 fC train at 5 MHz, so the baseline sat
+2 to 3 mV low (train run, tt). About a third of each pulse's climb is charge dumped from the
+capped drain node when the cap engages, the rest is the up-slew and the gain stage's overload
+recovery. Lowering the up rate cut the shift, but then a -100 fC pulse, which the buffer follows
+down, took longer to climb back and lifted the baseline 2.6 mV for 1.5 us, over the threshold,
+so seven 4 fC pulses were lost (train run, tt). The two effects pull the slew rates apart; the
+buffer now runs at 0.01 V/us up and 0.06 V/us down with one small cap device. The four 4 fC
+pulses right after the 100 fC train are still lost at some corners; that case is its own row,
+count_after_burst, and is pending.
+
+## Comparator
+
+**A -100 fC pulse was counted.** The CSA output rises 135 mV in 2 ns, the summing node jumps
+19 mV before the shaper's loop answers, and the feedback capacitor carries the jump to the output
+as a 10 mV spike 1 ns wide, which the comparator counted (train run, tt). Fix: a pulse-width
+filter after the comparator passes a rising edge only once the raw decision has been high for
+about 3 ns; a threshold pulse holds it for 13 ns or more.
+
+## Benches
+
+**PULSE with a zero width.** ngspice takes PW = 0 as its default, the stop time, so the first
+train bench drove a steady 4 uA instead of triangles. Fix: PW = 1 ps.
+
+**Trapezoidal ringing in the start-up current.** The reference current alternated by 2 % between
+time points, so the settling time read 5 us. Fix: Gear integration in that deck.
