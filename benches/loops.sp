@@ -38,7 +38,7 @@ ibuf 0 blh dc 0 ac 0
 iblh 0 blh_gm dc 0 ac 0
 
 .control
-save v(vbl) v(xcsa.out_n) v(csa_out) i(v.xcsa.vprobe) v(xshaper.oa) v(xshaper.ob) i(v.xshaper.vprobe) v(xbuffer.out_n) v(blh) i(v.xbuffer.vprobe) v(blh_gm) i(vbreak)
+save v(vbl) v(sh_out) v(xcsa.out_n) v(csa_out) i(v.xcsa.vprobe) v(xshaper.oa) v(xshaper.ob) i(v.xshaper.vprobe) v(xbuffer.out_n) v(blh) i(v.xbuffer.vprobe) v(blh_gm) i(vbreak)
 op
 let offset = 1000 * (v(sh_out) - v(vbl))
 echo "baseline_offset_mv = $&offset"

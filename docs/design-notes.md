@@ -59,9 +59,49 @@ capped drain node when the cap engages, the rest is the up-slew and the gain sta
 recovery. Lowering the up rate cut the shift, but then a -100 fC pulse, which the buffer follows
 down, took longer to climb back and lifted the baseline 2.6 mV for 1.5 us, over the threshold,
 so seven 4 fC pulses were lost (train run, tt). The two effects pull the slew rates apart; the
-buffer now runs at 0.01 V/us up and 0.06 V/us down with one small cap device. The four 4 fC
-pulses right after the 100 fC train are still lost at some corners; that case is its own row,
-count_after_burst, and is pending.
+buffer ran at 0.007 V/us up and 0.055 V/us down with one small cap device (block bench, tt; now
+0.008 and 0.06, see the mismatch entry below). Some of the ten 4 fC pulses right after the 100 fC
+train are still lost at tt and ss; that case is its own row, count_after_burst, and is pending.
+
+## Noise
+
+**The equivalent noise charge is over its 1500 e limit.** Three attempts are recorded; the row
+stays pending with its best figure (noise bench, `signoff sim signoff/channel.toml noise`,
+schematic):
+
+1. The first cut gave about 2700 e at tt, 27 C. Most of the output noise lay above the shaping
+   band, where the shaper's loop no longer shapes the OTA's own noise, and the pmos rail's diode
+   was multiplied 18 times into the tail. Fix: the 2.2 kOhm-0.8 pF output filter outside the loop
+   and an RC filter on the pmos rail; 1715 e.
+2. The shaper sees vbl with a noise gain near 2, and the OTA's nmos loads (w/l = 24) gave the
+   largest noise current in the channel. Fix: vbl filtered by 240 kOhm and 4 pF after the M1
+   replica (corner 0.17 MHz), loads at w/l = 6 with more overdrive and less gm; 1560 e.
+3. The standard-vt loads at w/l = 6 left the pair in triode at ff, 85 C, so they went to lvt
+   devices at w/l = 12, 1.4 times the first cut's overdrive; Rin
+   3.7 kOhm, Rsh 6.85 kOhm, Csh 1.46 pF keep the peaking time under 25 ns with the filter in;
+   1506 e at tt, 27 C and about 1700 e at ff, 85 C.
+
+What is left is the CSA's input device and the shaper's pair, set by their currents within the
+power budget; the next step is to move current from the shaper's second stage into the CSA's M1,
+after the whole specification is built.
+
+**Mismatch: the buffer's offset and its up rate.** The first whole `signoff run` with mismatch
+held three of 48 searches on a baseline that had not settled, and at tt one search ran the trim to
+code 63 (offset 1.1 fC). Two causes, both in the buffer:
+
+- Its offset was 7.7 mV rms (operating point of the counting channel, 16 seeds, tt): the level
+  shifters (lvt pfet 4/1, 4.4 mV rms a device) and the gain stage's load units (lvt pfet 1/2)
+  entered it whole. The budget gives the baseline holder 2 mV rms. Fix: level shifters 16/4,
+  every 0.5 uA pmos unit 2/4; 3.9 mV rms. The rest is the gain stage's pair and the follower
+  against its replica, and is still over the budget.
+- The up rate is the difference of the capped drain current and the sink, about a seventh of
+  each, and the two came from separate single units off ib: over 12 mismatch samples of the
+  buffer block bench the up rate ran from 0.001 to 0.014 V/us, and in one channel sample it
+  was below zero, so C_L ran to the rail. Fix: one nmos bank of 37.5 nA units gives both (8 to
+  the sink, 9 to the cap's diode), and the cap is 1:1 with its diode at 0.588/20; 0.008 to
+  0.011 V/us over the same samples. The longer cap device adds channel charge on top, and the
+  baseline shift at tt rose from 2.75 to 3.15 mV (train runs); a follower at 2/2, tried for its
+  offset, raised it to 4.5 mV and was taken back to 2/0.5.
 
 ## Comparator
 
@@ -78,3 +118,8 @@ train bench drove a steady 4 uA instead of triangles. Fix: PW = 1 ps.
 
 **Trapezoidal ringing in the start-up current.** The reference current alternated by 2 % between
 time points, so the settling time read 5 us. Fix: Gear integration in that deck.
+
+**The loop-gain bench lost sh_out.** When the shaper's injection moved to the node ahead of its
+output filter, sh_out dropped out of the deck's `save` list, and the operating-point line that
+reads it failed at every corner (whole `signoff run`, before the buffer's mismatch fix). Fix:
+sh_out saved again.
