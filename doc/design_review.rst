@@ -61,7 +61,7 @@ schematic.
    * - A detector pulse during the search leaves the threshold wrong for the frame
      - high
      - cal opens Rin from the CSA and shorts it during ACQ and SEARCH; a SETTLE state of 20 cycles lets the baseline settle before done
-     - wake bench with 100 fC pulses at 5 MHz from power-down release
+     - wake_pulsed bench (the wake bench with 100 fC pulses at 5 MHz from power-down release); project row offset_after_pulsed_wake
    * - No row checks 4 fC pulses straight after 100 fC pulses
      - high
      - Ten 4 fC pulses from 200 ns after the last 100 fC pulse, one count a slot

@@ -103,6 +103,14 @@ code 63 (offset 1.1 fC). Two causes, both in the buffer:
   baseline shift at tt rose from 2.75 to 3.15 mV (train runs); a follower at 2/2, tried for its
   offset, raised it to 4.5 mV and was taken back to 2/0.5.
 
+**The baseline was still moving when the search ended.** Reconnecting Rin at the end of the
+search steps the shaper's output by the CSA's offset against vbl times Rsh/Rin, up to 21 mV in
+one mismatch sample at ss; a rise looks like a pulse to the slew-limited buffer, which climbed
+after it at 0.006 V/us, and the baseline was 7 mV off at the calibration pulse (whole `signoff
+run`, mc at ss, samples 4 and 9 gave no value). Fix: acq stays high for the first 10 of the 20
+SETTLE cycles; samples 1 to 4 at ss then settled by 18.45 us (`signoff sim ... mc --corner ss
+--samples 4`).
+
 ## Comparator
 
 **A -100 fC pulse was counted.** The CSA output rises 135 mV in 2 ns, the summing node jumps
