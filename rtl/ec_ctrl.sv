@@ -24,10 +24,6 @@ module ec_ctrl (
   localparam logic [6:0] ACQUIRE_FAST   = 7'd60;
   localparam logic [6:0] SEARCH_CYCLES  = 7'd48;
   localparam logic [6:0] SETTLE_CYCLES  = 7'd20;
-  // SETTLE: cal low reconnects Rin, whose current steps the baseline by the CSA's offset, up to
-  // 20 mV under mismatch; the buffer's slow up-slew follows a rise like a pulse, so acq stays
-  // high for the first 10 cycles and the last 10 let its fall decay
-  localparam logic [6:0] SETTLE_FAST    = 7'd10;
   localparam logic [5:0] MID_SCALE      = 6'b100000;
 
   // power-down release
@@ -149,8 +145,7 @@ module ec_ctrl (
       votes <= votes_next;
       code  <= code_next;
       park  <= (state_next == POWER_DOWN) || (state_next == BIAS);
-      acq   <= ((state_next == ACQUIRE) && (count_next < ACQUIRE_FAST)) ||
-               ((state_next == SETTLE) && (count_next < SETTLE_FAST));
+      acq   <= (state_next == ACQUIRE) && (count_next < ACQUIRE_FAST);
       cal   <= (state_next == BIAS) || (state_next == ACQUIRE) || (state_next == SEARCH);
       done  <= (state_next == RUN);
     end

@@ -107,9 +107,14 @@ code 63 (offset 1.1 fC). Two causes, both in the buffer:
 search steps the shaper's output by the CSA's offset against vbl times Rsh/Rin, up to 21 mV in
 one mismatch sample at ss; a rise looks like a pulse to the slew-limited buffer, which climbed
 after it at 0.006 V/us, and the baseline was 7 mV off at the calibration pulse (whole `signoff
-run`, mc at ss, samples 4 and 9 gave no value). Fix: acq stays high for the first 10 of the 20
+run`, mc at ss, samples 4 and 9 gave no value). Tried: acq high for the first 10 of the 20
 SETTLE cycles; samples 1 to 4 at ss then settled by 18.45 us (`signoff sim ... mc --corner ss
---samples 4`).
+--samples 4`). But under 100 fC pulses at 5 MHz the fast buffer followed the pulses, the baseline
+fell 49 mV and overshot 10 mV after them, and the offset after a pulsed wake read -1.6 fC at tt
+(whole `signoff run`, wake_pulsed), so the change was taken back: a pulse-proof wake matters more
+than the two quiet samples. Still open: the step itself has to go. The next attempt keeps Rin
+connected through the search and holds the CSA's feedback shorted while cal is high, so that the
+CSA's output, and the current in Rin, are the same before and after the search.
 
 ## Comparator
 
