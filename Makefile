@@ -45,6 +45,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 test: cosim pytest
+	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

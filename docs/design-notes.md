@@ -112,9 +112,14 @@ SETTLE cycles; samples 1 to 4 at ss then settled by 18.45 us (`signoff sim ... m
 --samples 4`). But under 100 fC pulses at 5 MHz the fast buffer followed the pulses, the baseline
 fell 49 mV and overshot 10 mV after them, and the offset after a pulsed wake read -1.6 fC at tt
 (whole `signoff run`, wake_pulsed), so the change was taken back: a pulse-proof wake matters more
-than the two quiet samples. Still open: the step itself has to go. The next attempt keeps Rin
-connected through the search and holds the CSA's feedback shorted while cal is high, so that the
-CSA's output, and the current in Rin, are the same before and after the search.
+than the two quiet samples. Still open: the step itself has to go, and neither way at hand
+removes it. Keeping Rin connected through the search while a switch shorts the CSA's feedback
+holds the CSA's output and Rin's current, but the switch must stay above about 2 kOhm for the
+CSA's loop to keep its phase margin at 5 pF, and a 100 fC pulse then reaches the shaper like a
+10 fC one (estimate from Q times the switch's resistance against Q/Cf times Rf Cf; not
+simulated). The step is the CSA's output against vbl (4.5 mV rms over 8 seeds at tt, counting
+channel's operating point) times Rsh/Rin; a smaller spread, from a larger vbl replica and longer
+CSA mirrors, is the next attempt.
 
 ## Comparator
 

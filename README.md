@@ -1,0 +1,101 @@
+# essence-counter
+
+essence-counter is one photon-counting channel for the readout ASIC of a PET or photon-counting
+CT detector, in SKY130 with 1.8 V devices (1.62-1.98 V, 0-85 C). It takes the charge of a SiPM or
+photomultiplier pulse on a 5 pF detector, shapes it with a CR-RC filter, holds the baseline with a
+slew-rate-limited baseline holder, and counts every pulse above a threshold set 2 fC over the
+baseline. At each wake-up from power-down a successive-approximation search trims the
+comparator's threshold offset, so the channel can be duty-cycled between frames.
+
+```
+            Cf 0.6p || Rf 20k                 Csh 1.46p || Rsh 6.85k
+          +-----------------+                 +-------------+
+  det     |                 |     Rin 3.7k    |             |   2.2k
+ 5 pF ----+--[ M1 + casc ]--+--o--/\/\--+-----+---[ OTA ]---+--/\/\--+-- sh_out --> comparator --> comp
+ +Q in       ec_csa   csa_out  ^ cal    |  sum  ec_shaper  vbl  0.8p =      |         ^ vbl (cal) / vth
+                               | shorts |                                   |         +- trim DAC 6 b + 1/2
+                               |   Rin  +----<---- ec_blh_gm <-- ec_blh_buffer <--+
+                               |              (integrator       (slew-limited follower,
+                               |               vs vbl; park)     C_L 5 pF; park, acq)
+  ec_bias: constant-gm core, start-up, pd; 10 uA to each block; vbl = replica of one M1 unit
+  ec_ctrl (SystemVerilog, co-simulated): wake sequencer and 6-bit SAR at 10 MHz -> park acq cal trim done
+```
+
+## Results
+
+All figures are from one whole `signoff run signoff/channel.toml` of commit b380e7a
+(2026-12-23), simulated on the schematic: every block on transistors with junction areas and
+estimated wire loads, the logic co-simulated; no layout is drawn, so nothing is extracted yet, and
+no figure comes from the model, which is not built. Corners: tt 1.8 V 27 C; ss 1.62 V 0 C, high
+R and C; ff 1.98 V 85 C, low R and C; rows with temperatures run each corner at 0, 27 and 85 C.
+"Worst" is the worst value over the corners, temperatures and samples the row names.
+
+| row | limit | worst | where | least to greatest | status |
+|---|---|---|---|---|---|
+| gain (mV/fC) | 0.8 to 1.3 | 1.223 | ff, 0 C | 0.951 to 1.223 | met |
+| peaking (ns) | at most 25 | 24.40 | ss, 85 C | 14.8 to 24.4 | met |
+| baseline_shift, 100 fC at 5 MHz (mV) | at most 8 | 4.49 | ss | 2.51 to 4.49 | met |
+| enc (e- rms) | at most 1500 | 1710 | ss, 85 C | 1381 to 1710 | missed (pending) |
+| offset_cal (fC), 16 samples a corner | -1 to 1 | no value in 2 of 48 runs | ss, samples 4 and 9 | -0.2 to 0.7 in the other 46 | open (pending) |
+| trim_range, 3 sigma | -1 to 1 | no value in 2 of 48 runs | ss, samples 4 and 9 | | open (pending) |
+| wake (us) | at most 20 | 18.05 | ss | 18.05 | met |
+| power (mW) | at most 2.2 | 1.866 | tt | 1.866 | met |
+| count_tt (counts) | 0 | 0 | tt | 0 | met |
+| count, every corner (counts) | 0 | 0 | tt, ss, ff | 0 | met |
+| csa_phase_margin (deg) | at least 60 | 69.2 | ss, 85 C | 69.2 to 78.3 | met |
+| shaper_phase_margin (deg) | at least 60 | 78.2 | ff, 0 C | 78.2 to 92.1 | met |
+| buffer_phase_margin (deg) | at least 45 | 89.2 | ss, 27 C | 89.2 to 93.6 | met |
+| blh_phase_margin (deg) | at least 45 | 78.3 | ss, 0 C | 78.3 to 82.0 | met |
+| bias_startup (us) | at most 2 | 0.149 | ss, 85 C | 0.116 to 0.149 | met |
+| model_agreement (mV) | at most 1.5 | | | | not built (pending) |
+| logic_bench, logic_reset | 0 | | | | not built (pending) |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | | | | not built (pending) |
+| baseline_shift_10mhz (mV), stretch | at most 10 | 23.3 | ss | 12.1 to 23.3 | missed (pending) |
+| offset_untrimmed (fC), reported | | no value in 2 of 48 runs | ss | | |
+| inl (%), stretch, on the model | at most 3 | | | | not built (pending) |
+| count_after_burst (counts), own row | 0 | 8 | ss | 3 to 8 | missed (pending) |
+| offset_after_pulsed_wake (fC), own row | -1 to 1 | 0.4 | tt | -0.1 to 0.4 | met |
+| planted fault startup_device_open | fails bias_startup | caught | | | met |
+
+The verdict of that run was SIGNOFF FAIL, because offset_cal was not yet in `signoff/pending`. A
+second whole run of the same commit on a clean clone, with offset_cal listed, gave the same
+figures and ended SIGNOFF OPEN: every failure stands in the pending list, which gives the reasons. The figures
+csa_floor_mv (165 to 217 mV of room left at the 100 fC peak) and gm_dc_ua (the
+transconductor's output current at rest, -1.25 to 0.27 uA) come from the same run's pulse bench.
+
+## Use
+
+    make sim CORNER=tt     # whole channel, train bench, at one corner (ss and ff too)
+    make test              # builds the logic library, runs pytest, then signoff run on each configuration
+
+`make wake CORNER=ss` runs the channel from power-down release to the end of the search and the
+threshold staircase; `make mc` runs 16 fixed-seed mismatch samples of the calibrated offset;
+`make comparator` and `make blocks` run each block's own bench at the three corners. `make
+layout`, `make pex`, `make model` and `make datasheet` are not built yet and say so.
+
+The project needs `signoff`, the sign-off command that judges every row of the specification
+(`signoff help`). Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`, which lists every unmet row with its figure
+and reason and every part not built yet. It also needs ngspice 45, Verilator and the SKY130 kit
+under `$PDK_ROOT`; `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib).
+
+## Blocks
+
+| cell | ports | does |
+|---|---|---|
+| ec_csa | in out ib1 ib2 ibsf vdd vss | M1 of 32 units 10/0.15 at 300 uA, nmos cascode, pmos load 100 uA, 200 uA branch into M1 alone, lvt follower inside Rf-Cf |
+| ec_shaper | inp sum out vbl cal ib vdd vss | Rin (opened from the CSA and shorted while cal is high), two-stage OTA with pmos input, Rsh-Csh feedback, 2.2 kOhm-0.8 pF output filter |
+| ec_blh_buffer | in out vblp acq park ib vdd vss | level shifters, gain stage of about 7 with a replica-referenced common mode, follower with a capped drain into C_L 5 pF: 0.008 V/us up, 0.06 V/us down (block bench, tt), cap and sink from one matched bank; acq raises the up rate; park holds C_L at vblp |
+| ec_blh_gm | in ref out park ib vdd vss | cascoded integrator (1.4 pF, dc gain near 1500) against vbl, degenerated output stage into `sum`; park holds the integrator at its zero-current level |
+| ec_comparator | inp vth vbl cal trp trn out ib vdd vss | four resistor-loaded preamplifier stages, gain stage, hysteresis while counting, pulse-width filter of about 3 ns at the output |
+| ec_trim_dac | c0..c5 cal trp trn ib vdd vss | binary current cells into the comparator's first-stage loads, a half cell steered by cal; a higher code raises the trip point |
+| ec_bias | pd ib_* vbl vblp vdd vss | constant-gm core (10 uA at tt) with start-up, eight 10 uA outputs, vbl (filtered) and vblp from a replica of one M1 unit |
+| ec_channel | in vth vbl clk pd comp trim5..trim0 done vdd vss | the top level, included by the benches, with estimated wire loads |
+| ec_ctrl (rtl/) | clk pd comp -> park acq cal trim[5:0] done | PD, BIAS 20, ACQ 90 (acq for 60), SEARCH 6 x 8, SETTLE 20 cycles, RUN; comp through two flops; pd resets asynchronously |
+
+The logic runs inside ngspice through d_cosim, built with Verilator from `rtl/ec_ctrl_cosim.sv`,
+whose single input vector is {comp, pd, clk} and single output vector {done, cal, acq, park,
+trim[5:0]}. The bridges take their levels from vdd and have 200 ps delays.
+
+Design decisions and the failures met on the way are in `docs/design-notes.md`; the coverage of
+the design review in `docs/review.md` and `doc/design_review.rst`.
