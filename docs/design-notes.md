@@ -61,7 +61,8 @@ down, took longer to climb back and lifted the baseline 2.6 mV for 1.5 us, over 
 so seven 4 fC pulses were lost (train run, tt). The two effects pull the slew rates apart; the
 buffer ran at 0.007 V/us up and 0.055 V/us down with one small cap device (block bench, tt; now
 0.008 and 0.06, see the mismatch entry below). Some of the ten 4 fC pulses right after the 100 fC
-train are still lost at tt and ss; that case is its own row, count_after_burst, and is pending.
+train are still lost at every corner (3 to 8 of ten, whole run of commit b380e7a); that case is
+its own row, count_after_burst, and is pending.
 
 ## Noise
 
@@ -79,7 +80,8 @@ schematic):
 3. The standard-vt loads at w/l = 6 left the pair in triode at ff, 85 C, so they went to lvt
    devices at w/l = 12, 1.4 times the first cut's overdrive; Rin
    3.7 kOhm, Rsh 6.85 kOhm, Csh 1.46 pF keep the peaking time under 25 ns with the filter in;
-   1506 e at tt, 27 C and about 1700 e at ff, 85 C.
+   1506 e at tt, 27 C. In the whole run of commit b380e7a the row reads 1381 to 1710 e: 1494 e
+   at tt, 27 C, and 1634 to 1710 e at 85 C, where it is missed.
 
 What is left is the CSA's input device and the shaper's pair, set by their currents within the
 power budget; the next step is to move current from the shaper's second stage into the CSA's M1,
@@ -96,12 +98,14 @@ code 63 (offset 1.1 fC). Two causes, both in the buffer:
   against its replica, and is still over the budget.
 - The up rate is the difference of the capped drain current and the sink, about a seventh of
   each, and the two came from separate single units off ib: over 12 mismatch samples of the
-  buffer block bench the up rate ran from 0.001 to 0.014 V/us, and in one channel sample it
-  was below zero, so C_L ran to the rail. Fix: one nmos bank of 37.5 nA units gives both (8 to
+  buffer block bench the up rate ran from 0.001 to 0.014 V/us, and in the operating point of
+  one channel sample (seed 9, tt) it was below zero and C_L sat at the rail. Fix: one nmos bank of 37.5 nA units gives both (8 to
   the sink, 9 to the cap's diode), and the cap is 1:1 with its diode at 0.588/20; 0.008 to
-  0.011 V/us over the same samples. The longer cap device adds channel charge on top, and the
-  baseline shift at tt rose from 2.75 to 3.15 mV (train runs); a follower at 2/2, tried for its
-  offset, raised it to 4.5 mV and was taken back to 2/0.5.
+  0.011 V/us over the same samples. The longer cap device adds channel charge on top: the
+  baseline shift at tt is 3.15 mV against 2.24 mV in the whole run before, of which about
+  0.4 mV is the cap device's length (train runs at tt with it at 0.588/8 and 0.588/20); count_after_burst at tt
+  went from 2 to 5. A follower at 2/2, tried for its offset, raised the shift to 4.5 mV and was
+  taken back to 2/0.5.
 
 **The baseline was still moving when the search ended.** Reconnecting Rin at the end of the
 search steps the shaper's output by the CSA's offset against vbl times Rsh/Rin, up to 21 mV in
