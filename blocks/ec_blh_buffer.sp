@@ -110,10 +110,9 @@ xmcl2 pg cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * slew-limited output: a follower whose drain current is capped
-* up: 337 - 300 nA -> 0.0075 V/us; down: 300 nA -> 0.06 V/us on 5 pF. the up rate is a third of
-* the first-cut 0.02 V/us, which held c_l 2.7 mV over the baseline under a 100 fC train; 0.01 V/us
-* doubled the baseline shift, and a slower up rate lifts the baseline further after a -100 fC
-* pulse (design notes)
+* up: 337 - 300 nA -> 0.0075 V/us; down: 300 nA -> 0.06 V/us on 5 pF. the up rate is about a
+* third of the first-cut 0.02 V/us, which held c_l 2.7 mV over the baseline under a 100 fC train;
+* a slower up rate lifts the baseline further after a -100 fC pulse (design notes)
 * the up rate is the small difference of the cap and the sink, so both come from one nmos
 * bank: 8 units sink 300 nA and 9 units feed the cap's diode 337 nA; a lone unit from ib for
 * each, as in the first cut, gave an up rate of 0.001 to 0.014 V/us over 12 mismatch samples
@@ -121,8 +120,8 @@ xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * the cap is one device, 1:1 with its diode, so that top has little capacitance: every fF on top
 * is 1 fC dumped into c_l when the cap engages. 20 um long for matching at high overdrive: at
 * 0.588/8 the up rate spread from 0.005 to 0.015 V/us over 12 mismatch samples, at 0.588/20
-* from 0.008 to 0.011 (buffer block bench, tt); its larger channel charge costs 0.4 mV of
-* baseline shift (train, tt: 3.15 against 2.75 mV)
+* from 0.008 to 0.011 (buffer block bench, tt). its larger channel charge adds to the baseline
+* shift: 3.15 mV at tt with 0.588/20 and the 2/4 units, 2.75 mV with 0.588/8 and 1/2 units (train)
 xmdr0 nd ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdr1 nd ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdr2 nd ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -161,8 +160,8 @@ xmtop top pq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.588 l=20 ad=0.17 as=0.17 pd
 * raised the baseline shift (train, tt)
 xmf top x out_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* acq: +6.5 uA on the cap, x20 on the up slew; the follower's rest current and so the loop
-* stay as they are. standard-vt switch on the drain side: nothing leaks at 85 C
+* acq: +6.5 uA on the cap, an up slew near 1.3 V/us on 5 pF (estimate); the follower's rest
+* current and so the loop stay as they are. standard-vt switch on the drain side: nothing leaks at 85 C
 xmta0 ta ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmta1 ta ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmta2 ta ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -186,4 +185,3 @@ xcl out vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 * park: c_l held at the baseline reference
 xmpk out parkh vblp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ec_blh_buffer
-

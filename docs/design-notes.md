@@ -102,8 +102,9 @@ code 63 (offset 1.1 fC). Two causes, both in the buffer:
   one channel sample (seed 9, tt) it was below zero and C_L sat at the rail. Fix: one nmos bank of 37.5 nA units gives both (8 to
   the sink, 9 to the cap's diode), and the cap is 1:1 with its diode at 0.588/20; 0.008 to
   0.011 V/us over the same samples. The longer cap device adds channel charge on top: the
-  baseline shift at tt is 3.15 mV against 2.24 mV in the whole run before, of which about
-  0.4 mV is the cap device's length (train runs at tt with it at 0.588/8 and 0.588/20); count_after_burst at tt
+  baseline shift at tt is 3.15 mV against 2.24 mV in the whole run before; with the cap at
+  0.588/8 and the 1/2 units back it was 2.75 mV (train runs at tt), so the cap's length and the
+  larger units share the rise; count_after_burst at tt
   went from 2 to 5. A follower at 2/2, tried for its offset, raised the shift to 4.5 mV and was
   taken back to 2/0.5.
 
