@@ -30,6 +30,6 @@ meas tran s63 when v(out)=vb+0.000632 cross=1 from=20u
 let tau = (s63-20.01e-6)*1e6
 let f3 = 1/(2*3.14159*tau)*1000
 echo "bandwidth_khz = $&f3"
-wrdata /tmp/char/buf.dat v(out) v(in) v(xb.x) v(xb.xb) v(xb.pg) v(xb.top)
+
 .endc
 .end
