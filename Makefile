@@ -3,11 +3,10 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := signoff/channel.toml
-BLOCK_CORNERS := tt ss ff
 
 include rtl/Makefile.inc
 
-.PHONY: all sim wake mc blocks comparator cosim-check pytest test layout pex model datasheet clean
+.PHONY: all sim wake mc blocks comparator crossings cosim-check pytest test layout pex model datasheet clean
 
 all: cosim
 
@@ -23,20 +22,19 @@ wake: cosim
 mc: cosim
 	$(SIGNOFF) sim $(CHANNEL) mc --corner $(CORNER) --samples 16
 
-# each block's own bench at the three corners
-blocks: comparator
-	for deck in csa shaper buffer; do \
-	  for corner in $(BLOCK_CORNERS); do \
-	    echo "== $$deck $$corner"; $(PYTHON) scripts/run_block.py benches/blocks/$$deck.sp --corner $$corner || exit 1; \
-	  done; \
-	done
+# each block's own bench at the three corners, and at the crossings of the ranges
+BLOCKS := signoff/local/blocks.toml
+BLOCK_BENCHES := buffer buffer_pulses shaper comparator
+CROSSINGS := ss_hot,ff_low_supply,ss_rc_low,ff_rc_high
 
-# the comparator's pulse test: fires 0.3 fC over its static trip at every corner and temperature
+blocks:
+	$(SIGNOFF) sim $(BLOCKS) $(BLOCK_BENCHES) --corner tt,ss,ff --out build/signoff/blocks
+
 comparator:
-	for corner in $(BLOCK_CORNERS); do for temp in 0 27 85; do \
-	  echo "== comparator $$corner $$temp C"; \
-	  $(PYTHON) scripts/run_block.py benches/blocks/comparator.sp --corner $$corner --temp $$temp || exit 1; \
-	done; done
+	$(SIGNOFF) sim $(BLOCKS) comparator --corner tt,ss,ff --at temp=0,27,85 --out build/signoff/comparator
+
+crossings:
+	$(SIGNOFF) sim $(BLOCKS) $(BLOCK_BENCHES) --corner ss,$(CROSSINGS) --out build/signoff/crossings
 
 cosim-check: cosim
 	ngspice -b benches/blocks/ctrl_cosim.sp | grep -E "^(t_done_us|trim_final|cosim_ok) "

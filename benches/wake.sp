@@ -13,9 +13,9 @@ rclk clks clk 100
 * detector 5 pF; 10 fC at 20 us for the threshold generator
 cdet in vss 5p
 ical 0 in pwl(0 0 20u 0 20.001u 10u 20.002u 0)
-* staircase from 21 us, one pulse a microsecond: 0.5 fC, then 0.1 fC more each step up to 3.0 fC
-vtri tri 0 pulse(0 1 21u 1n 1n 1p 1u)
-bstair 0 in i = v(tri) * (0.5u + 0.1u * floor((time - 20.9u) / 1u))
+* staircase from 21 us, one pulse every 250 ns: 0.5 fC, then 0.1 fC more each step up to 3.0 fC
+vtri tri 0 pulse(0 1 21u 1n 1n 1p 250n)
+bstair 0 in i = v(tri) * (0.5u + 0.1u * floor((time - 20.95u) / 250n))
 rtri tri 0 1meg
 
 * threshold generator: vth = vbl + 2 fC x gain, the gain from the calibration pulse
@@ -26,9 +26,23 @@ cpeak peak vss 1p
 bvth vths 0 v = v(vbl) + (time < 20.1u ? 2m : 0.2 * (v(peak) - v(base)))
 rvth vths vth 1k
 
+* trim step: a second comparator and dac at this corner, searching mode, input ramped 50 mV
+* across vbl at code 0 (12.5 to 14.5 us) and code 63 (15.5 to 17.5 us)
+bstepref sref 0 v = v(vbl)
+rstepref sref fref 1k
+bstepin sin 0 v = v(vbl) + (time < 15u ? 25m * (time - 13.5u) / 1u : 25m * (time - 16.5u) / 1u)
+rstepin sin fin 200
+bstepdiff fdiff 0 v = v(fin) - v(fref)
+vfcode fcode 0 pwl(0 0 15u 0 15.001u {vdd})
+ifib vdd fibc 10u
+ifid vdd fibd 10u
+xfcomp fin fref fref vdd ftrp ftrn fout fibc vdd vss ec_comparator
+xfdac fcode fcode fcode fcode fcode fcode vdd ftrp ftrn fibd vdd vss ec_trim_dac
+cfout fout vss 20f
+
 .control
-save v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 46.8u
-wrdata staircase.dat v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(fout) v(fdiff)
+tran 1n 27.6u
+wrdata staircase.dat v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(fout) v(fdiff)
 .endc
 .end

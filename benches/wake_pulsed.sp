@@ -16,9 +16,9 @@ cdet in vss 5p
 iwake 0 in pulse(0 100u 1.1u 1n 1n 1p 200n)
 iwakes 0 in pulse(0 -100u 19.7u 1n 1n 1p 200n)
 ical 0 in pwl(0 0 20u 0 20.001u 10u 20.002u 0)
-* staircase from 21 us, one pulse a microsecond: 0.5 fC, then 0.1 fC more each step up to 3.0 fC
-vtri tri 0 pulse(0 1 21u 1n 1n 1p 1u)
-bstair 0 in i = v(tri) * (0.5u + 0.1u * floor((time - 20.9u) / 1u))
+* staircase from 21 us, one pulse every 250 ns: 0.5 fC, then 0.1 fC more each step up to 3.0 fC
+vtri tri 0 pulse(0 1 21u 1n 1n 1p 250n)
+bstair 0 in i = v(tri) * (0.5u + 0.1u * floor((time - 20.95u) / 250n))
 rtri tri 0 1meg
 
 * threshold generator: vth = vbl + 2 fC x gain, the gain from the calibration pulse
@@ -31,7 +31,7 @@ rvth vths vth 1k
 
 .control
 save v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 46.8u
+tran 1n 27.6u
 wrdata staircase.dat v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

@@ -1,7 +1,7 @@
 """Threshold of a counting channel from a staircase of charges, and the search's trim code."""
 import numpy as np
 
-from .waveform import MeasureError
+from .waveform import MeasureError, crossings
 
 
 def counted(edges, starts, window):
@@ -54,3 +54,35 @@ def trim_used(value, bits=6):
         raise MeasureError(f"code {value} outside 0..{top}")
     middle = top / 2
     return (value - middle) / middle
+
+
+def quiet_before(time, value, level, moment):
+    """Time that value has stayed below level up to moment; 0 when it is above level there."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if moment < time[0] or moment > time[-1]:
+        raise MeasureError(f"t = {moment:g} s lies outside the record")
+    if np.interp(moment, time, value) > level:
+        return 0.0
+    before = time <= moment
+    high = np.nonzero(before & (value > level))[0]
+    if high.size == 0:
+        return float(moment - time[0])
+    return float(moment - time[high[-1]])
+
+
+def trim_step(time, out, difference, level, ramps, codes=63):
+    """Trim step from the input difference at which out first rises in each ramp: (top - bottom) / codes."""
+    trips = []
+    for start, end in ramps:
+        inside = (time >= start) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"no samples in the ramp {start:g} to {end:g} s")
+        rises = crossings(time[inside], out[inside], level)
+        if rises.size == 0:
+            raise MeasureError(f"the step comparator did not trip in the ramp {start:g} to {end:g} s")
+        trips.append(float(np.interp(rises[0], time, difference)))
+    step = (trips[1] - trips[0]) / codes
+    if step <= 0:
+        raise MeasureError(f"trim step {step:g} V is not positive: the codes act the wrong way")
+    return step
