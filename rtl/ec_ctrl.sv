@@ -24,7 +24,6 @@ module ec_ctrl (
   localparam logic [6:0] ACQUIRE_FAST   = 7'd50;
   localparam logic [6:0] SEARCH_CYCLES  = 7'd48;
   localparam logic [6:0] SETTLE_CYCLES  = 7'd35;
-  localparam logic [6:0] SETTLE_FAST    = 7'd29;
   localparam logic [5:0] MID_SCALE      = 6'b100000;
 
   // power-down release
@@ -146,10 +145,7 @@ module ec_ctrl (
       votes <= votes_next;
       code  <= code_next;
       park  <= (state_next == POWER_DOWN) || (state_next == BIAS);
-      // acq again while Rin's reconnection step settles: its slew current follows a rising step,
-      // and the last six cycles leave the loop on the slow rate before done
-      acq   <= ((state_next == ACQUIRE) && (count_next < ACQUIRE_FAST))
-            || ((state_next == SETTLE) && (count_next < SETTLE_FAST));
+      acq   <= (state_next == ACQUIRE) && (count_next < ACQUIRE_FAST);
       cal   <= (state_next == BIAS) || (state_next == ACQUIRE) || (state_next == SEARCH);
       done  <= (state_next == RUN);
     end
