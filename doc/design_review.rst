@@ -1,68 +1,177 @@
 Design review
 =============
 
-The plan was reviewed before design; the review's findings and the three cases of a second
-reading are kept here as a table. The first eleven rows are the findings of "essence-counter —
-design review of the plan"; the last three are the second reading's cases, each run on the
-schematic.
+Every finding of the reviews of the plan is kept here with its failing case, its severity, the
+fix or the reason for none, the bench, row or test that covers it, and its status. The first
+rows are the findings of "essence-counter — design review of the plan" and the three cases of
+its second reading; the rows R1 to R14 are the review of the first landing ("Review of the first
+landing" and "Review of revision 2" in the same document). Status words: **met** (the named
+figure passes on the schematic at the named corners), **missed** (it runs and fails, and stands
+in signoff/pending with its reason), **open** (the covering part is not built yet, and stands
+in signoff/pending). Figures are from the whole run named in the README unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 34 28
+   :widths: 24 7 27 24 18
 
    * - Failing case
      - Severity
      - Fix, or why none
-     - Test or run
+     - Bench, row or test
+     - Status
    * - Comparator too slow for a CR-RC pulse peaking 0.3 fC over its trip (A1, B3, C1)
      - high
      - Comparator specified by that pulse; four preamplifier stages at 250 uA
-     - Comparator pulse bench at every corner; mc.offset_fc
+     - Comparator block bench (`make comparator`); row offset_cal
+     - STATUS_A1
    * - Search keeps one side of the null; hysteresis and DAC step unbudgeted (A1, B4, C3)
      - high
      - Half-step cell steered by cal; hysteresis only while counting; majority of five on the last three decisions
-     - mc rows offset_cal, trim_range
+     - Rows offset_cal and trim_range; comparator block bench (step, half-range)
+     - STATUS_A1B
    * - 4 fC pulses lost after the 100 fC train (A2, B1, C2)
      - high
      - Slower up-slew, vth from the gain of the same run, quiet gap between trains
-     - train.count_errors at every corner
+     - Rows count_tt, count, baseline_shift (train bench)
+     - STATUS_A2
    * - A -100 fC pulse lifts the baseline over the threshold (B5)
      - high
      - Limited down-slew; a -100 fC pulse in the 4 fC train
-     - train.count_errors
+     - Rows count_tt and count
+     - STATUS_B5
    * - The search decides on a moving baseline (A3, B2)
      - high
      - park holds C_L and the integrator; acq adds slew current only
-     - wake bench (real wake, staircase after done); mc runs the real sequence
+     - Wake bench (real wake, staircase after done); mc runs the real sequence
+     - STATUS_A3
    * - CSA output runs out of room at ff, 85 C (A4)
      - medium
      - Cf 0.6 pF, Rf/Rin near 5, 80 uA follower
      - pulse.csa_floor_mv at every corner and temperature
+     - STATUS_A4
    * - DC current at the summing node (D1)
      - medium
      - vbl is the M1 replica itself
      - pulse.gm_dc_ua at every corner
+     - STATUS_D1
    * - ENC above budget at 85 C (C4)
      - high
      - OTA at 250 uA, Rf/Rin 5, every source booked at 85 C
-     - noise.enc_e with a lone res_high_po against 4kTR
+     - Row enc, with a lone res_high_po held against 4kTR in the same deck
+     - STATUS_C4
    * - CSA phase margin against CSA speed (C5)
      - high
      - I1 100 uA, I2 200 uA
-     - loops.csa_pm_deg, pulse.peaking_ns
+     - Rows csa_phase_margin and peaking
+     - STATUS_C5
    * - Model-agreement bar as wide as the figure (A5)
      - medium
      - The specification's 1.5 mV stays; 0.3 mV is the design goal
-     - model.bl_agreement_mv (model bench, not built)
+     - Row model_agreement (model bench)
+     - open: the model is not built
    * - Staircase starting at the limit reads every trip between 0 and 1 fC as -1 fC
      - high
      - The staircase starts at 0.5 fC; a trip below it reads one step lower still, so the row fails
      - mc and wake benches; tests/test_staircase.py
+     - met (tests pass)
    * - A detector pulse during the search leaves the threshold wrong for the frame
      - high
-     - cal opens Rin from the CSA and shorts it during ACQ and SEARCH; a SETTLE state of 20 cycles lets the baseline settle before done
-     - wake_pulsed bench (the wake bench with 100 fC pulses at 5 MHz from power-down release); project row offset_after_pulsed_wake
+     - cal opens Rin from the CSA and shorts it during BIAS, ACQ and SEARCH; SETTLE lets the baseline settle before done
+     - wake_pulsed bench; project row offset_after_pulsed_wake
+     - STATUS_PULSED
    * - No row checks 4 fC pulses straight after 100 fC pulses
      - high
      - Ten 4 fC pulses from 200 ns after the last 100 fC pulse, one count a slot
-     - project row count_after_burst (train bench)
+     - Project row count_after_burst (train bench)
+     - STATUS_BURST
+   * - R1: the CSA's PMOS load is one device, and M1 runs in moderate inversion (gm/I_D 18.7)
+     - high
+     - STATUS_R1_FIX
+     - pulse bench: m1_gm_id, load headroom at rest and at -100 fC; rows csa_phase_margin, gain
+     - STATUS_R1
+   * - R2: 3 to 8 of ten 4 fC pulses lost after the 100 fC train
+     - high
+     - STATUS_R2_FIX
+     - Project row count_after_burst; buffer_pulses block bench (climb per pulse with the up-slew cell off)
+     - STATUS_R2
+   * - R3a: Rin's reconnection steps the shaper up by as much as 21 mV (ss); two mc runs gave no value
+     - high
+     - Larger vbl replica for a smaller step; SETTLE 35 cycles with ACQ 75, so the wake stays 18.05 us; acq at 0.1 V/us, which was tried in SETTLE and taken back (design notes)
+     - Rows offset_cal, trim_range (every run must give a value); project rows settled_at_done, comparator_low_at_done
+     - STATUS_R3A
+   * - R3b: mean + 3 sigma of the code is 1.42 of the range at ss
+     - high
+     - Buffer offset cut towards its 2 mV rms budget; step and systematic offset as in the design notes
+     - Row trim_range at tt, ss and ff with 16 samples
+     - STATUS_R3B
+   * - R3c: the mc post failed on the wake-time check
+     - medium
+     - The mc post measures offset and code and reports the wake time under mismatch (mc.t_wake_us, no row)
+     - benches/post/staircase.py (mode mc)
+     - met
+   * - R3d: offset_untrimmed used a nominal 0.5 mV step
+     - low
+     - A second comparator and DAC in the wake deck measure the step at code 0 and 63 on ramps
+     - mc.trim_step_mv; tests/test_staircase.py (trim_step)
+     - met
+   * - R3e: at tt the shaper is 1.5 mV from its final value at done and the comparator falls 0.11 us before done
+     - high
+     - SETTLE 35 cycles (ACQ 75)
+     - Project rows settled_at_done (at most 1 mV) and comparator_low_at_done (at least 0.5 us), every corner
+     - STATUS_R3E
+   * - R4: ENC 1710 e- at ss, 85 C; the recorded analysis named the wrong sources
+     - high
+     - STATUS_R4_FIX
+     - Row enc at every corner and temperature; contributor table in the design notes
+     - STATUS_R4
+   * - R5: nothing is drawn
+     - high
+     - Magic Tcl scripts under layout/, signoff/core.toml of kind analog
+     - core.toml: DRC, LVS, one row on each drawn block; channel.toml with layout keys
+     - STATUS_R5
+   * - R6: no model
+     - high
+     - Not built yet
+     - Rows model_agreement, inl
+     - open
+   * - R7: the logic has no bench, reset test or flow
+     - high
+     - Not built yet
+     - Rows logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack
+     - open
+   * - R8: the channel keeps no count
+     - medium
+     - Not built yet
+     - Logic bench (counter)
+     - open
+   * - R9: two review tables and a second corner header
+     - low
+     - One table (this one) and one doc folder; block benches run by signoff sim from signoff/local/blocks.toml; scripts/run_block.py removed
+     - `make blocks`, `make comparator`, `make crossings`
+     - met
+   * - R10: Cf 0.45 pF with Rf 27 kOhm alone lifts the gain past 1.3 mV/fC
+     - medium
+     - STATUS_R10_FIX
+     - Rows gain (ff, 0 C), peaking (ss, 85 C), enc
+     - STATUS_R10
+   * - R11: rates alone cannot bring the shift to 0.8 mV
+     - high
+     - Cut the charge dumped when the cap engages; the rates stay
+     - buffer_pulses block bench at tt and ss; rows count, count_after_burst
+     - STATUS_R11
+   * - R12: neither trim lever alone covers mean + 3 sigma
+     - high
+     - As R3b
+     - Row trim_range
+     - STATUS_R3B
+   * - R13: a cascoded load leaves the high node no room to rise at ss
+     - high
+     - STATUS_R13_FIX
+     - pulse bench load headroom at -100 fC; row count at ss
+     - STATUS_R13
+   * - R14: mc is 70 % of CI
+     - medium
+     - Staircase steps of 250 ns in place of 1 us (27.6 us a run in place of 46.8 us); at ss on four seeds the codes were the same and the offsets 0.1 to 0.2 fC higher while the old step was still settling (design notes)
+     - Whole run's time in the closing record
+     - STATUS_R14

@@ -126,6 +126,44 @@ simulated). The step is the CSA's output against vbl (4.5 mV rms over 8 seeds at
 channel's operating point) times Rsh/Rin; a smaller spread, from a larger vbl replica and longer
 CSA mirrors, is the next attempt.
 
+## Wake-up and calibration
+
+**Rin's reconnection step, three attempts.** At the end of the search Rin is reconnected and the
+shaper's output steps by the CSA's output against vbl times Rsh/Rin; a rising step is followed
+by the buffer at its capped up rate. In four mismatch samples at ss (`signoff sim
+signoff/channel.toml mc --corner ss --samples 4`, schematic, with the first-cut sequence) the
+step was +5 to +22 mV, the shaper was still 1.8 to 15 mV from its final value at done, and in
+three samples the comparator was high when done rose.
+
+1. acq (then 1.3 V/us) for the first half of SETTLE. Taken back before: under 100 fC pulses the
+   fast buffer followed the pulses and the baseline fell 49 mV.
+2. acq cut to one 0.5 uA unit (0.1 V/us up) and kept on for the first 29 of 35 SETTLE cycles, ACQ
+   shortened from 90 to 75 cycles so the wake-up stays at 18.05 us. The quiet samples were within
+   0.36 mV of their final value at done and the comparator had been low for 0.99 us or more (same
+   four samples). Under 100 fC pulses at 5 MHz the baseline still fell 42 mV during SETTLE at ss
+   and offset_after_pulsed_wake read -1.1 fC (`signoff sim ... wake_pulsed --corner tt,ss`), so
+   acq left SETTLE again. Even at 0.1 V/us the climb per pulse is far more than the up rate alone
+   gives, so the climb is mostly charge dumped into C_L, which the buffer's own fix addresses.
+3. acq off in SETTLE, SETTLE 35 cycles and ACQ 75 (acq 50), acq at 0.1 V/us, which is enough to
+   settle C_L from the park level within ACQ (the same codes came out of the search in all four
+   samples as with 1.3 V/us). Without mismatch the shaper is within 0.42, 0.72 and 0.23 mV of its
+   final value at done at tt, ss and ff, and the comparator has been low for 3.2, 1.6 and 7.5 us
+   (`signoff sim signoff/channel.toml wake --corner tt,ss,ff`); offset_after_pulsed_wake reads 0.7
+   fC at tt and 0.2 fC at ss. The 22 mV sample still stood 4.1 mV off at done, so the step itself
+   must shrink: the vbl replica is made larger (CSA entry).
+
+**Staircase length.** The mc runs spent over half their time on a staircase of 1 us steps. With
+250 ns steps a run ends at 27.6 us in place of 46.8 us. On four seeds at ss (first-cut sequence)
+the search gave the same codes with both staircases, and the offsets read 0.1 to 0.2 fC higher
+with the short one, because the trip was read 11 us earlier while Rin's step was still settling;
+the old post gave no value for the fourth seed (`signoff sim ... mc --corner ss --samples 4`, the
+old deck and post from the first landing in a scratch configuration).
+
+**Trim step measured.** The untrimmed offset was computed with a nominal 0.5 mV step. The wake
+deck now holds a second comparator and DAC in searching mode whose input is ramped across vbl
+at code 0 and at code 63; the step is their difference over 63: 0.556, 0.585 and 0.548 mV at tt,
+ss and ff (wake bench, schematic).
+
 ## Comparator
 
 **A -100 fC pulse was counted.** The CSA output rises 135 mV in 2 ns, the summing node jumps
