@@ -3,6 +3,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := signoff/channel.toml
+CORE := signoff/core.toml
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 BLOCK_CORNERS := tt ss ff
 
 include rtl/Makefile.inc
@@ -52,7 +55,21 @@ test: cosim pytest
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-layout pex model datasheet:
+# drawn cells: each layout script writes its GDS into build/layout
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# extraction and netgen's match of the drawn core, then the channel's pulse bench
+pex: layout cosim
+	$(SIGNOFF) extract $(CORE)
+	$(SIGNOFF) sim $(CHANNEL) pulse --corner $(CORNER) -j 2
+
+model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
