@@ -71,7 +71,9 @@ transconductor's output current at rest, -1.25 to 0.27 uA) come from the same ru
 `make wake CORNER=ss` runs the channel from power-down release to the end of the search and the
 threshold staircase; `make mc` runs 16 fixed-seed mismatch samples of the calibrated offset;
 `make comparator` and `make blocks` run each block's own bench at the three corners. `make
-layout`, `make pex`, `make model` and `make datasheet` are not built yet and say so.
+layout` draws each cell under `layout/` into `build/layout/`; `make pex` extracts the drawn core
+(`signoff/core.toml`), matches it against the schematics and runs the channel's pulse bench.
+`make model` and `make datasheet` are not built yet and say so.
 
 The project needs `signoff`, the sign-off command that judges every row of the specification
 (`signoff help`). Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
