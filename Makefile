@@ -47,7 +47,7 @@ cosim-check: cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: cosim pytest
+test: cosim layout pytest
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
