@@ -27,7 +27,7 @@ mc: cosim
 
 # each block's own bench at the three corners, and at the crossings of the ranges
 BLOCKS := signoff/local/blocks.toml
-BLOCK_BENCHES := buffer buffer_pulses shaper comparator
+BLOCK_BENCHES := buffer buffer_pulses shaper comparator gm startup
 CROSSINGS := ss_hot,ff_low_supply,ss_rc_low,ff_rc_high
 
 blocks:
