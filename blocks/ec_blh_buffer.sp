@@ -51,29 +51,33 @@ xmps18 ps ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd
 xmps19 ps ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * level shifters, 2 uA each: lift the pair's inputs near 1 V and keep c_l off its gates.
-* their v_gs mismatch enters the buffer's offset whole: lvt pfet 4/1 gave 4.4 mV rms a device
-* (kit mismatch, tt), 16/4 gives 1.1 mV; the body on the source bootstraps the load on sh_out
-xmsi si in vss si sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.4 as=4.64 pd=17.2 ps=33.16
-xmso so out vss so sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.4 as=4.64 pd=17.2 ps=33.16
-xmsib0 si ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsib1 si ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsib2 si ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsib3 si ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsob0 so ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsob1 so ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsob2 so ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsob3 so ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* their v_gs mismatch enters the buffer's offset whole: 32/4 gives 0.96 mV rms a device (kit
+* mismatch). their 0.5 uA sources are 4/8, since each unit's current error shifts the level
+* shifter's v_gs too (8 units at 2/4 were 1.35 mV of the offset, buffer block bench, tt).
+* the body on the source bootstraps the load on sh_out
+xmsi si in vss si sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=50.48
+xmso so out vss so sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=50.48
+xmsib0 si ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsib1 si ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsib2 si ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsib3 si ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsob0 so ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsob1 so ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsob2 so ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsob3 so ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gain stage: nmos pair at 2.5 uA a side, 200 k from each output to a replica of the level
 * the follower needs: gain near 7, pole near 20 MHz, so c_l stays the dominant pole. more gain
-* overloads this stage longer on each large pulse and raises the climb per pulse
+* overloads this stage longer on each large pulse and raises the climb per pulse.
+* standard-vt pair 16/1 for matching: an lvt 16/4 pair matched as well but its slow tail
+* doubled the climb per pulse (buffer_pulses, tt)
 xmt0 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt1 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt2 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt4 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp1 xb si tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp2 x so tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp1 xb si tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.6 ps=37.2
+xmp2 x so tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.6 ps=37.2
 xmla0 xb ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmla1 xb ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmla2 xb ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -86,13 +90,14 @@ xmlb3 x ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xmlb4 x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrx1 xb vx vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrx2 x vx vss sky130_fd_pr__res_high_po w=0.35 l=200
-* replica of the follower, 6.7 times wider at 2 uA, standing on the park level; the two
-* sink units take its current back out, so vblp and vbl do not move
+* replica of the follower, standing on the park level; the two sink units take its current
+* back out, so vblp and vbl do not move. 10 um instead of the 13.3 um of equal density
+* centres the systematic offset over tt, ss and ff (buffer block bench)
 xmrt0 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrt1 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrt2 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrt3 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmr vx vx vblp vss sky130_fd_pr__nfet_01v8_lvt w=13.3 l=0.5 nf=2 ad=3.86 as=3.86 pd=28 ps=28
+xmr vx vx vblp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=22.6 ps=22.6
 xmrs0 vblp ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrs1 vblp ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -102,10 +107,10 @@ xmrs1 vblp ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xrs1 xb cm vss sky130_fd_pr__res_high_po w=0.35 l=1600
 xrs2 x cm vss sky130_fd_pr__res_high_po w=0.35 l=1600
 xmct ctail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc1 cd cm ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc2 pg vx ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcl1 cd cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcl2 pg cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc1 cd cm ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmc2 pg vx ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcl1 cd cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcl2 pg cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1 pF: this loop crosses near 2 MHz, well below the 20 MHz output pole
 xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -155,9 +160,17 @@ xmdq7 pq nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2
 xmdq8 pq nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpq pq pq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.588 l=20 ad=0.17 as=0.17 pd=1.76 ps=1.76
 xmtop top pq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.588 l=20 ad=0.17 as=0.17 pd=1.76 ps=1.76
-* follower 2/0.5: its v_gs mismatch against the replica (4 mV rms) reaches the input divided by
-* the gain stage's 7 or so; at 2/2 its channel charge, coupled onto top while it is in triode,
-* raised the baseline shift (train, tt)
+* top clamp: at rest the cap's surplus over the sink flows here, holding top near out + 0.45 V
+* instead of near vdd, so less charge is dumped into c_l when the cap engages, and the cap stays
+* in saturation. the three sink units limit it to 112 nA: when the follower is cut off by a
+* negative pulse top still rises and its charge then speeds the climb back
+xmcl top out tc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdk0 tc nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdk1 tc nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdk2 tc nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* follower 2/0.5: its v_gs mismatch against the replica reaches the input divided by the loop
+* gain of about 5. at 2/2 its channel charge raised the baseline shift (train, tt); a standard-vt
+* follower matched better but lifted the shift at ss from 2.9 to 4.6 mV (ideal-loop buffer run)
 xmf top x out_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * acq: +6.5 uA on the cap, an up slew near 1.3 V/us on 5 pF (estimate); the follower's rest

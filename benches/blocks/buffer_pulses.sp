@@ -18,6 +18,15 @@ meas tran v0 find v(out) at=1.99u
 meas tran v1 find v(out) at=5.99u
 let climb = (v1 - v0) / 20 * 1000
 echo "climb_per_pulse_mv = $&climb"
+* the same with the up-slew unit switched off (cap equal to the sink): what is left is the charge
+* dumped when the cap engages and the gain stage's overload recovery. where the cap then falls
+* below the sink (ss) c_l leaves its rest level and this figure means nothing
+alter @m.xb.xmdq8.msky130_fd_pr__nfet_01v8[delvto] = 1.5
+tran 1n 6u
+meas tran w0 find v(out) at=1.99u
+meas tran w1 find v(out) at=5.99u
+let climb_off = (w1 - w0) / 20 * 1000
+echo "climb_no_up_slew_mv = $&climb_off"
 * one negative 100 mV pulse: the area of the buffer's dip below its rest, which the loop turns
 * into a baseline lift
 alterparam amp = -0.1

@@ -64,6 +64,31 @@ buffer ran at 0.007 V/us up and 0.055 V/us down with one small cap device (block
 train are still lost at every corner (3 to 8 of ten, whole run of commit b380e7a); that case is
 its own row, count_after_burst, and is pending.
 
+**The charge dumped from the cap's node was not the larger part of the shift.** At rest the
+cap's surplus over the sink had nowhere to go, so `top` sat near vdd with the 0.588/20 cap device
+in triode, and its channel charge was dumped into C_L each time the cap engaged. A pmos clamp from
+`top` to a 112 nA sink, gated by `out`, now holds `top` near out + 0.45 V at rest and keeps the
+cap in saturation. The shift fell from 3.15 to 2.46 mV at tt (train). With the rates kept, that
+is as far as cutting the dump goes. Run against an ideal baseline loop, the buffer gave 2.2 mV at
+tt with the clamp, and 1.07 mV when the up-slew unit was nearly switched off. So the up current
+during each pulse gives about 1.2 mV, and the charge it does not explain gives about 0.9 mV. Three
+attempts that did not help (same run, tt): a gain stage with 2 or 3 times the current (2.17 and
+2.44 mV), because the stage overloads further on each pulse; a wider or body-tied clamp (2.2 to
+2.3 mV); and a 1/0.5 follower (2.11 mV), which costs offset. A 20 fF capacitor added on `top`
+raised the shift by 2.7 mV, so that node must stay small in layout.
+
+**Offset sizing against the climb.** A per-device sensitivity of the offset (each device's
+delvto moved by 1 mV at the operating point) times the kit's mismatch per area gives the offset
+rms. It matched every sample of the block bench within 0.03 mV. The gain stage's pair, the
+follower against its replica, the level shifters and their current sources were most of it. The
+level shifters went to 32/4 and their sources, the common-mode pair and its loads to four times
+the area, with no cost in climb. Two larger pairs cost climb: an lvt 16/4 pair matched well but
+doubled the shift (4.0 mV at tt), so the pair is a standard-vt 16/1. A standard-vt follower and
+replica matched better but lifted the shift at ss from 2.9 to 4.6 mV, so they stay lvt. The rms
+from the sensitivities is 2.0 mV, but the 16 fixed-seed samples of the block bench give 3.14 mV.
+Their draws happen to line up on the pair, follower and level shifters, so the row is still
+missed (buffer bench, tt, 16 samples).
+
 ## Noise
 
 **The equivalent noise charge is over its 1500 e limit.** Three attempts are recorded; the row
