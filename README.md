@@ -70,7 +70,9 @@ transconductor's output current at rest, -1.25 to 0.27 uA) come from the same ru
 
 `make wake CORNER=ss` runs the channel from power-down release to the end of the search and the
 threshold staircase; `make mc` runs 16 fixed-seed mismatch samples of the calibrated offset;
-`make comparator` and `make blocks` run each block's own bench at the three corners. `make
+`make comparator` and `make blocks` run each block's own bench at the three corners, and `make
+crossings` at the crossings of the ranges (slow and hot, fast and hot at 1.62 V, and the passives
+at their opposite corner to the transistors), from `signoff/local/blocks.toml`, which CI does not run. `make
 layout` draws each cell under `layout/` into `build/layout/`; `make pex` extracts the drawn core
 (`signoff/core.toml`), matches it against the schematics and runs the channel's pulse bench.
 `make model` and `make datasheet` are not built yet and say so.
@@ -87,17 +89,17 @@ under `$PDK_ROOT`; `.ci/run` installs the Python packages (numpy, scipy, pytest,
 |---|---|---|
 | ec_csa | in out ib1 ib2 ibsf vdd vss | M1 of 32 units 10/0.15 at 300 uA, nmos cascode, pmos load 100 uA, 200 uA branch into M1 alone, lvt follower inside Rf-Cf |
 | ec_shaper | inp sum out vbl cal ib vdd vss | Rin (opened from the CSA and shorted while cal is high), two-stage OTA with pmos input, Rsh-Csh feedback, 2.2 kOhm-0.8 pF output filter |
-| ec_blh_buffer | in out vblp acq park ib vdd vss | level shifters, gain stage of about 7 with a replica-referenced common mode, follower with a capped drain into C_L 5 pF: 0.008 V/us up, 0.06 V/us down (block bench, tt), cap and sink from one matched bank; acq raises the up rate; park holds C_L at vblp |
-| ec_blh_gm | in ref out park ib vdd vss | cascoded integrator (1.4 pF, dc gain near 1500) against vbl, degenerated output stage into `sum`; park holds the integrator at its zero-current level |
+| ec_blh_buffer | in out vblp acq park ib vdd vss | level shifters, gain stage of about 7 with a replica-referenced common mode, follower with a capped drain into C_L 5 pF: 0.008 V/us up, 0.06 V/us down (block bench, tt), cap and sink from one matched bank, the cap's node clamped near its working level; acq raises the up rate to about 0.1 V/us; park holds C_L at vblp |
+| ec_blh_gm | in ref out park ib vdd vss | cascoded integrator (1.4 pF in four MIM units, dc gain near 1500) against vbl, degenerated output stage into `sum`; park holds the integrator at its zero-current level; drawn (`layout/ec_blh_gm.tcl`) |
 | ec_comparator | inp vth vbl cal trp trn out ib vdd vss | four resistor-loaded preamplifier stages, gain stage, hysteresis while counting, pulse-width filter of about 3 ns at the output |
 | ec_trim_dac | c0..c5 cal trp trn ib vdd vss | binary current cells into the comparator's first-stage loads, a half cell steered by cal; a higher code raises the trip point |
 | ec_bias | pd ib_* vbl vblp vdd vss | constant-gm core (10 uA at tt) with start-up, eight 10 uA outputs, vbl (filtered) and vblp from a replica of one M1 unit |
 | ec_channel | in vth vbl clk pd comp trim5..trim0 done vdd vss | the top level, included by the benches, with estimated wire loads |
-| ec_ctrl (rtl/) | clk pd comp -> park acq cal trim[5:0] done | PD, BIAS 20, ACQ 90 (acq for 60), SEARCH 6 x 8, SETTLE 20 cycles, RUN; comp through two flops; pd resets asynchronously |
+| ec_ctrl (rtl/) | clk pd comp -> park acq cal trim[5:0] done | PD, BIAS 20, ACQ 75 (acq for 50), SEARCH 6 x 8, SETTLE 35 cycles, RUN; comp through two flops; pd resets asynchronously |
 
 The logic runs inside ngspice through d_cosim, built with Verilator from `rtl/ec_ctrl_cosim.sv`,
 whose single input vector is {comp, pd, clk} and single output vector {done, cal, acq, park,
 trim[5:0]}. The bridges take their levels from vdd and have 200 ps delays.
 
-Design decisions and the failures met on the way are in `docs/design-notes.md`; the coverage of
-the design review in `docs/review.md` and `doc/design_review.rst`.
+Design decisions and the failures met on the way are in `doc/design-notes.md`, and every finding
+of the design reviews with the bench, row or test that covers it in `doc/design_review.rst`.
