@@ -209,3 +209,29 @@ time points, so the settling time read 5 us. Fix: Gear integration in that deck.
 output filter, sh_out dropped out of the deck's `save` list, and the operating-point line that
 reads it failed at every corner (whole `signoff run`, before the buffer's mismatch fix). Fix:
 sh_out saved again.
+
+## Crossings of the ranges
+
+Each block's own bench was run once outside CI at the slow corner (ss, 1.62 V, 0 C, high R and C)
+and at four crossings: slow and hot (ss, 1.62 V, 85 C), fast and hot at low supply (ff, 1.62 V,
+85 C), and the passives against the transistors (ss transistors with low R and C at 1.62 V, 0 C;
+ff transistors with high R and C at 1.98 V, 85 C). The corners are in `signoff/local/blocks.toml`
+and `make crossings` runs them (`signoff sim signoff/local/blocks.toml BENCHES --corner
+ss,ss_hot,ff_low_supply,ss_rc_low,ff_rc_high`, schematic, commit of this entry's merge).
+
+| block, bench | ss | ss hot | ff, 1.62 V, 85 C | ss, low R and C | ff, high R and C |
+|---|---|---|---|---|---|
+| shaper: gain at 4 fC (mV/fC), peaking (ns) | 0.91, 19.7 | 0.89, 20.5 | 1.10, 16.2 | 1.17, 15.1 | 0.86, 20.9 |
+| transconductor: gm at 160 kHz (uS) | 144 | 121 | 189 | 225 | 123 |
+| bias: start-up (us), reference (uA) | 0.14, 7.5 | 0.15, 9.3 | 0.13, 13.6 | 0.12, 11.7 | 0.15, 9.0 |
+| comparator: step (mV), half-range (mV) | 0.56, 17.6 | 0.60, 19.0 | 0.54, 16.9 | 0.43, 13.6 | 0.72, 22.7 |
+| comparator: pulse excess at tau 10 ns (mV), hysteresis (mV) | 0.10, 0.12 | 0.11, 0.13 | 0.14, 0.15 | 0.09, 0.12 | 0.13, 0.16 |
+| buffer: up slew over 16 samples (V/us) | 0.0047-0.0070 | 0.0054-0.0073 | 0.0079-0.0103 | 0.0060-0.0088 | 0.0079-0.0099 |
+| buffer: offset, sigma of 16 samples (mV) | 3.14 | 3.18 | 3.20 | 3.21 | 3.12 |
+
+Every block works at every crossing. Two figures move with the passives against the
+transistors and need the channel to be run there. The comparator's step follows the resistors
+of the trim DAC's replica and of the first-stage loads, so at ss with low R and C the half-range
+falls to 13.6 mV, below the 15.7 mV budget the trim range was planned on. The shaper's gain
+rises to 1.17 mV/fC at the same crossing, since Csh is low while the transistors are slow.
+Both stand in the pending list until the channel's pulse and mc benches run there.
