@@ -26,11 +26,12 @@ cpeak peak vss 1p
 bvth vths 0 v = v(vbl) + (time < 20.1u ? 2m : 0.2 * (v(peak) - v(base)))
 rvth vths vth 1k
 
-* trim step: a second comparator and dac at this corner, searching mode, input ramped 50 mV
-* across vbl at code 0 (12.5 to 14.5 us) and code 63 (15.5 to 17.5 us)
+* trim step: a second comparator and dac at this corner, searching mode, input ramped 100 mV
+* across vbl at code 0 (12 to 15 us) and code 63 (15 to 18 us), wider than the range and the
+* fixture's own offset
 bstepref sref 0 v = v(vbl)
 rstepref sref fref 1k
-bstepin sin 0 v = v(vbl) + (time < 15u ? 25m * (time - 13.5u) / 1u : 25m * (time - 16.5u) / 1u)
+bstepin sin 0 v = v(vbl) + (time < 15u ? 50m * (time - 13.5u) / 1.5u : 50m * (time - 16.5u) / 1.5u)
 rstepin sin fin 200
 bstepdiff fdiff 0 v = v(fin) - v(fref)
 vfcode fcode 0 pwl(0 0 15u 0 15.001u {vdd})

@@ -17,7 +17,7 @@ CHARGES = np.round(np.arange(0.5, 3.0001, 0.1), 3)
 THRESHOLD_FC = 2.0
 BASELINE_BAND = 2e-3
 # the step fixture's two ramps: code 0, then code 63
-RAMPS = ((12.5 * US, 15 * US), (15.5 * US, 17.5 * US))
+RAMPS = ((12 * US, 15 * US), (15.3 * US, 18 * US))
 NAMES = ["comp", "sh_out", "done", "peak", "base", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 STEP_NAMES = ["step_out", "step_in"]
 MODES = ("wake", "mc", "pulsed")
