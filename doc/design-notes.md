@@ -167,15 +167,16 @@ three samples the comparator was high when done rose.
    0.36 mV of their final value at done and the comparator had been low for 0.99 us or more (same
    four samples). Under 100 fC pulses at 5 MHz the baseline still fell 42 mV during SETTLE at ss
    and offset_after_pulsed_wake read -1.1 fC (`signoff sim ... wake_pulsed --corner tt,ss`), so
-   acq left SETTLE again. Even at 0.1 V/us the climb per pulse is far more than the up rate alone
-   gives, so the climb is mostly charge dumped into C_L, which the buffer's own fix addresses.
+   acq left SETTLE again. Even at 0.1 V/us the fall is far more than the up rate alone explains
+   (about 1 mV of excess a pulse was expected); its cause has not been found yet.
 3. acq off in SETTLE, SETTLE 35 cycles and ACQ 75 (acq 50), acq at 0.1 V/us, which is enough to
    settle C_L from the park level within ACQ (the same codes came out of the search in all four
    samples as with 1.3 V/us). Without mismatch the shaper is within 0.42, 0.72 and 0.23 mV of its
    final value at done at tt, ss and ff, and the comparator has been low for 3.2, 1.6 and 7.5 us
    (`signoff sim signoff/channel.toml wake --corner tt,ss,ff`); offset_after_pulsed_wake reads 0.7
    fC at tt and 0.2 fC at ss. The 22 mV sample still stood 4.1 mV off at done, so the step itself
-   must shrink: the vbl replica is made larger (CSA entry).
+   must shrink. A vbl replica of ten M1 units in place of one is being tried with the CSA's rework
+and is not in this design yet.
 
 **Staircase length.** The mc runs spent over half their time on a staircase of 1 us steps. With
 250 ns steps a run ends at 27.6 us in place of 46.8 us. On four seeds at ss (first-cut sequence)
