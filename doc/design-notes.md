@@ -112,6 +112,30 @@ What is left is the CSA's input device and the shaper's pair, set by their curre
 power budget; the next step is to move current from the shaper's second stage into the CSA's M1,
 after the whole specification is built.
 
+**Where the noise comes from.** Per-device `.noise` at the shaper output against vbl, integrated
+1 kHz to 1 GHz, at ss, 85 C (the noise bench's deck with `noise v(sh_out,vbl) iq dec 20 1k 1g 1`,
+`setplot noise2`, `print all`; schematic, before the CSA's rework), as shares of the output noise
+power (264 uV rms, 1710 e-):
+
+| source | share |
+|---|---|
+| CSA input device M1 | 21 % |
+| CSA feedback resistor Rf | 16 % |
+| shaper OTA loads (two devices) | 14 % |
+| shaper OTA input pair | 9 % |
+| Rin | 5 % |
+| shaper output filter resistor | 4 % |
+| vbl filter resistor | 3 % |
+| Rsh | 3 % |
+| shaper second stage | 2 % |
+| CSA load, vbl replica, transconductor's pair | about 1.5 % each |
+
+The OTA's loads cannot trade gm for overdrive here: at ff, 85 C the pair already has only 10 mV
+between vds and vdsat (operating point of the same deck), so anything that lifts the loads' v_gs
+puts the pair in triode. The levers left are the CSA's: Cf 0.45 pF with Rf 27 kOhm and Rin 5 kOhm,
+and a wider M1 in weak inversion. That rework is under way and is not in this design; the table
+after it is not taken yet.
+
 **Mismatch: the buffer's offset and its up rate.** The first whole `signoff run` with mismatch
 held three of 48 searches on a baseline that had not settled, and at tt one search ran the trim to
 code 63 (offset 1.1 fC). Two causes, both in the buffer:
