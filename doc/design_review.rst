@@ -24,47 +24,47 @@ another run.
      - high
      - Comparator specified by that pulse; four preamplifier stages at 250 uA
      - Comparator block bench (`make comparator`); row offset_cal
-     - STATUS_A1
+     - met: pulse excess at most 0.14 mV at every corner and crossing (`make crossings`); offset_cal met
    * - Search keeps one side of the null; hysteresis and DAC step unbudgeted (A1, B4, C3)
      - high
      - Half-step cell steered by cal; hysteresis only while counting; majority of five on the last three decisions
      - Rows offset_cal and trim_range; comparator block bench (step, half-range)
-     - STATUS_A1B
+     - met: offset_cal -0.1 to 0.8 fC and trim_range -0.99 to 0.85 over 48 runs; the logic bench for the vote is not built (open)
    * - 4 fC pulses lost after the 100 fC train (A2, B1, C2)
      - high
      - Slower up-slew, vth from the gain of the same run, quiet gap between trains
      - Rows count_tt, count, baseline_shift (train bench)
-     - STATUS_A2
+     - met: count_tt and count 0, baseline_shift at most 3.95 mV
    * - A -100 fC pulse lifts the baseline over the threshold (B5)
      - high
      - Limited down-slew; a -100 fC pulse in the 4 fC train
      - Rows count_tt and count
-     - STATUS_B5
+     - met: count 0 at every corner
    * - The search decides on a moving baseline (A3, B2)
      - high
      - park holds C_L and the integrator; acq adds slew current only
      - Wake bench (real wake, staircase after done); mc runs the real sequence
-     - STATUS_A3
+     - met: wake 18.05 us at ss; every mc run gives a value
    * - CSA output runs out of room at ff, 85 C (A4)
      - medium
      - Cf 0.6 pF, Rf/Rin near 5, 80 uA follower
      - pulse.csa_floor_mv at every corner and temperature
-     - STATUS_A4
+     - met: room printed at every corner and temperature (pulse bench)
    * - DC current at the summing node (D1)
      - medium
      - vbl is the M1 replica itself
      - pulse.gm_dc_ua at every corner
-     - STATUS_D1
+     - printed at every corner (pulse bench)
    * - ENC above budget at 85 C (C4)
      - high
      - OTA at 250 uA, Rf/Rin 5, every source booked at 85 C
      - Row enc, with a lone res_high_po held against 4kTR in the same deck
-     - STATUS_C4
+     - missed: 1713 e- at ss, 85 C (pending)
    * - CSA phase margin against CSA speed (C5)
      - high
      - I1 100 uA, I2 200 uA
      - Rows csa_phase_margin and peaking
-     - STATUS_C5
+     - met: 69.2 deg and 24.6 ns worst
    * - Model-agreement bar as wide as the figure (A5)
      - medium
      - The specification's 1.5 mV stays; 0.3 mV is the design goal
@@ -79,32 +79,32 @@ another run.
      - high
      - cal opens Rin from the CSA and shorts it during BIAS, ACQ and SEARCH; SETTLE lets the baseline settle before done
      - wake_pulsed bench; project row offset_after_pulsed_wake
-     - STATUS_PULSED
+     - met: 0.2 to 0.5 fC
    * - No row checks 4 fC pulses straight after 100 fC pulses
      - high
      - Ten 4 fC pulses from 200 ns after the last 100 fC pulse, one count a slot
      - Project row count_after_burst (train bench)
-     - STATUS_BURST
+     - missed: 7 at ss, 2 at tt, 0 at ff (pending)
    * - R1: the CSA's PMOS load is one device, and M1 runs in moderate inversion (gm/I_D 18.7)
      - high
-     - STATUS_R1_FIX
+     - Cascoded load in weak inversion, M1 of 100 units, follower with its body on its source: drawn up, not in the design yet
      - pulse bench: m1_gm_id, load headroom at rest and at -100 fC; rows csa_phase_margin, gain
-     - STATUS_R1
+     - open (pending: csa_cascoded_load)
    * - R2: 3 to 8 of ten 4 fC pulses lost after the 100 fC train
      - high
-     - STATUS_R2_FIX
+     - A pmos clamp holds the cap's node near its working level, so the cap stays saturated and dumps less charge; rates unchanged
      - Project row count_after_burst; buffer_pulses block bench (climb per pulse with the up-slew cell off)
-     - STATUS_R2
+     - missed: shift after the train 1.9 to 4.0 mV, count_after_burst 7 at ss (pending); the climb per pulse without the up-slew cell is printed by buffer_pulses
    * - R3a: Rin's reconnection steps the shaper up by as much as 21 mV (ss); two mc runs gave no value
      - high
      - Larger vbl replica for a smaller step; SETTLE 35 cycles with ACQ 75, so the wake stays 18.05 us; acq at 0.1 V/us, which was tried in SETTLE and taken back (design notes)
      - Rows offset_cal, trim_range (every run must give a value); project rows settled_at_done, comparator_low_at_done
-     - STATUS_R3A
+     - met without mismatch (settled_at_done 0.82 mV, comparator_low_at_done 1.5 us worst); under mismatch one sample at ss still has the comparator high at done (pending: vbl_replica)
    * - R3b: mean + 3 sigma of the code is 1.42 of the range at ss
      - high
      - Buffer offset cut towards its 2 mV rms budget; step and systematic offset as in the design notes
      - Row trim_range at tt, ss and ff with 16 samples
-     - STATUS_R3B
+     - met: trim_range -0.99 at ss, so no margin; the buffer stays at 3.14 mV rms against 2 mV (pending: buffer_offset)
    * - R3c: the mc post failed on the wake-time check
      - medium
      - The mc post measures offset and code and reports the wake time under mismatch (mc.t_wake_us, no row)
@@ -119,17 +119,17 @@ another run.
      - high
      - SETTLE 35 cycles (ACQ 75)
      - Project rows settled_at_done (at most 1 mV) and comparator_low_at_done (at least 0.5 us), every corner
-     - STATUS_R3E
+     - met at every corner without mismatch
    * - R4: ENC 1710 e- at ss, 85 C; the recorded analysis named the wrong sources
      - high
-     - STATUS_R4_FIX
+     - Contributor table in the design notes; the OTA has no headroom at ff, 85 C, so the CSA's rework (Cf 0.45 pF, Rf 27 kOhm, Rin 5 kOhm, wider M1) is the lever; not in the design yet
      - Row enc at every corner and temperature; contributor table in the design notes
-     - STATUS_R4
+     - missed (pending)
    * - R5: nothing is drawn
      - high
      - Magic Tcl scripts under layout/, signoff/core.toml of kind analog
      - core.toml: DRC, LVS, one row on each drawn block; channel.toml with layout keys
-     - STATUS_R5
+     - partly met: ec_blh_gm drawn, DRC zero, LVS match, its row met, the layout fault caught, the channel simulates it extracted; ec_csa and ec_blh_buffer open (pending: drawn_core)
    * - R6: no model
      - high
      - Not built yet
@@ -152,26 +152,26 @@ another run.
      - met
    * - R10: Cf 0.45 pF with Rf 27 kOhm alone lifts the gain past 1.3 mV/fC
      - medium
-     - STATUS_R10_FIX
+     - Rin scales with Rf; part of the CSA's rework, not in the design yet
      - Rows gain (ff, 0 C), peaking (ss, 85 C), enc
-     - STATUS_R10
+     - open
    * - R11: rates alone cannot bring the shift to 0.8 mV
      - high
      - Cut the charge dumped when the cap engages; the rates stay
      - buffer_pulses block bench at tt and ss; rows count, count_after_burst
-     - STATUS_R11
+     - missed: the dump is cut, the shift is not (as R2)
    * - R12: neither trim lever alone covers mean + 3 sigma
      - high
      - As R3b
      - Row trim_range
-     - STATUS_R3B
+     - met: trim_range -0.99 at ss, so no margin; the buffer stays at 3.14 mV rms against 2 mV (pending: buffer_offset)
    * - R13: a cascoded load leaves the high node no room to rise at ss
      - high
-     - STATUS_R13_FIX
+     - Cascode in weak inversion and a follower without body effect for the room; not in the design yet
      - pulse bench load headroom at -100 fC; row count at ss
-     - STATUS_R13
+     - open (pending: csa_cascoded_load)
    * - R14: mc is 70 % of CI
      - medium
      - Staircase steps of 250 ns in place of 1 us (27.6 us a run in place of 46.8 us); at ss on four seeds the codes were the same and the offsets 0.1 to 0.2 fC higher while the old step was still settling (design notes)
      - Whole run's time in the closing record
-     - STATUS_R14
+     - met: the channel's whole run took 14 min 39 s on 8 cores

@@ -23,45 +23,52 @@ comparator's threshold offset, so the channel can be duty-cycled between frames.
 
 ## Results
 
-All figures are from one whole `signoff run signoff/channel.toml` of commit b380e7a
-(2026-12-23), simulated on the schematic: every block on transistors with junction areas and
-estimated wire loads, the logic co-simulated; no layout is drawn, so nothing is extracted yet, and
-no figure comes from the model, which is not built. Corners: tt 1.8 V 27 C; ss 1.62 V 0 C, high
-R and C; ff 1.98 V 85 C, low R and C; rows with temperatures run each corner at 0, 27 and 85 C.
-"Worst" is the worst value over the corners, temperatures and samples the row names.
+All figures are from one whole `signoff run signoff/channel.toml` of commit 5f910c5
+(2026-12-23) and one of `signoff/core.toml`. Every block is on transistors with junction areas
+and estimated wire loads, and the logic is co-simulated. The transconductor (ec_blh_gm) is drawn,
+and the channel's benches simulate its extracted netlist (capacitance only); every other block is
+simulated from its schematic. No figure comes from the model, which is not built. Corners: tt
+1.8 V 27 C; ss 1.62 V 0 C, high R and C; ff 1.98 V 85 C, low R and C; rows with temperatures run
+each corner at 0, 27 and 85 C. "Worst" is the worst value over the corners, temperatures and
+samples the row names.
 
 | row | limit | worst | where | least to greatest | status |
 |---|---|---|---|---|---|
-| gain (mV/fC) | 0.8 to 1.3 | 1.223 | ff, 0 C | 0.951 to 1.223 | met |
-| peaking (ns) | at most 25 | 24.40 | ss, 85 C | 14.8 to 24.4 | met |
-| baseline_shift, 100 fC at 5 MHz (mV) | at most 8 | 4.49 | ss | 2.51 to 4.49 | met |
-| enc (e- rms) | at most 1500 | 1710 | ss, 85 C | 1381 to 1710 | missed (pending) |
-| offset_cal (fC), 16 samples a corner | -1 to 1 | no value in 2 of 48 runs | ss, samples 4 and 9 | -0.2 to 0.7 in the other 46 | open (pending) |
-| trim_range, 3 sigma | -1 to 1 | no value in 2 of 48 runs | ss, samples 4 and 9 | | open (pending) |
+| gain (mV/fC) | 0.8 to 1.3 | 1.225 | ff, 0 C | 0.953 to 1.225 | met |
+| peaking (ns) | at most 25 | 24.63 | ss, 85 C | 14.9 to 24.6 | met |
+| baseline_shift, 100 fC at 5 MHz (mV) | at most 8 | 3.95 | ss | 1.89 to 3.95 | met |
+| enc (e- rms) | at most 1500 | 1713 | ss, 85 C | 1384 to 1713 | missed (pending) |
+| offset_cal (fC), 16 samples a corner | -1 to 1 | 0.8 | ff, sample 12 | -0.1 to 0.8 | met |
+| trim_range, 3 sigma of 16 samples | -1 to 1 | -0.993 | ss | -0.993 to 0.846 | met |
 | wake (us) | at most 20 | 18.05 | ss | 18.05 | met |
-| power (mW) | at most 2.2 | 1.866 | tt | 1.866 | met |
+| power (mW) | at most 2.2 | 1.865 | tt | 1.865 | met |
 | count_tt (counts) | 0 | 0 | tt | 0 | met |
 | count, every corner (counts) | 0 | 0 | tt, ss, ff | 0 | met |
 | csa_phase_margin (deg) | at least 60 | 69.2 | ss, 85 C | 69.2 to 78.3 | met |
-| shaper_phase_margin (deg) | at least 60 | 78.2 | ff, 0 C | 78.2 to 92.1 | met |
-| buffer_phase_margin (deg) | at least 45 | 89.2 | ss, 27 C | 89.2 to 93.6 | met |
-| blh_phase_margin (deg) | at least 45 | 78.3 | ss, 0 C | 78.3 to 82.0 | met |
+| shaper_phase_margin (deg) | at least 60 | 78.1 | ff, 0 C | 78.1 to 92.1 | met |
+| buffer_phase_margin (deg) | at least 45 | 91.5 | ff, 27 C | 91.5 to 95.0 | met |
+| blh_phase_margin (deg) | at least 45 | 79.7 | ss, 0 C | 79.7 to 82.7 | met |
 | bias_startup (us) | at most 2 | 0.149 | ss, 85 C | 0.116 to 0.149 | met |
 | model_agreement (mV) | at most 1.5 | | | | not built (pending) |
 | logic_bench, logic_reset | 0 | | | | not built (pending) |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | | | | not built (pending) |
-| baseline_shift_10mhz (mV), stretch | at most 10 | 23.3 | ss | 12.1 to 23.3 | missed (pending) |
-| offset_untrimmed (fC), reported | | no value in 2 of 48 runs | ss | | |
-| inl (%), stretch, on the model | at most 3 | | | | not built (pending) |
-| count_after_burst (counts), own row | 0 | 8 | ss | 3 to 8 | missed (pending) |
-| offset_after_pulsed_wake (fC), own row | -1 to 1 | 0.4 | tt | -0.1 to 0.4 | met |
+| offset_untrimmed (fC), reported | | | | -9.9 to 11.3 | |
+| baseline_shift_10mhz (mV), stretch | at most 10 | 19.3 | ss | 7.8 to 19.3 | missed |
+| inl (%), stretch, on the model | at most 3 | | | | not built |
+| count_after_burst (counts), own row | 0 | 7 | ss | 0 to 7 | missed (pending) |
+| offset_after_pulsed_wake (fC), own row | -1 to 1 | 0.5 | tt | 0.2 to 0.5 | met |
+| settled_at_done (mV), own row | at most 1 | 0.82 | ss | 0.17 to 0.82 | met |
+| comparator_low_at_done (us), own row | at least 0.5 | 1.50 | ss | 1.50 to 3.50 | met |
 | planted fault startup_device_open | fails bias_startup | caught | | | met |
+| core: blh_gm transconductance (uS), extracted | 120 to 230 | 133.4 | ss | 133.4 to 172.5 | met |
+| core: DRC, LVS of ec_blh_gm | zero, match | zero, match | | | met |
+| core: planted fault gm_pair_drain_crossed | fails LVS | caught | | | met |
 
-The verdict of that run was SIGNOFF FAIL, because offset_cal was not yet in `signoff/pending`. A
-second whole run of the same commit on a clean clone, with offset_cal listed, gave the same
-figures and ended SIGNOFF OPEN: every failure stands in the pending list, which gives the reasons. The figures
-csa_floor_mv (165 to 217 mV of room left at the 100 fC peak) and gm_dc_ua (the
-transconductor's output current at rest, -1.25 to 0.27 uA) come from the same run's pulse bench.
+The channel's whole run took 14 min 39 s on 8 cores. It ended SIGNOFF FAIL only because five
+rows of the pending list had been met and the list still named them; with those rows removed,
+every failure stands in the pending list, which gives the reasons. In the mc runs the wake time
+under mismatch (mc.t_wake_us, no row) is 18.05 us wherever the baseline settled before the
+calibration pulse; at ss it did not in two of 16 samples, where Rin's reconnection step is largest.
 
 ## Use
 
