@@ -1,10 +1,14 @@
 loop gain of the csa, shaper, buffer and baseline loops, counting configuration
 xbias pd ib_csa1 ib_csa2 ib_csasf ib_shaper ib_buffer ib_gm ib_comparator ib_dac vbl vblp vdd vss ec_bias
-xcsa in csa_out ib_csa1 ib_csa2 ib_csasf vdd vss ec_csa
+xcsa in csa_out csa_on ib_csa1 ib_csa2 ib_csasf vdd vss ec_csa
 xshaper csa_out sum sh_out vbl cal ib_shaper vdd vss ec_shaper
 xcomparator sh_out vth vbl cal trp trn comp ib_comparator vdd vss ec_comparator
 xdac t0 t1 t2 t3 t4 t5 cal trp trn ib_dac vdd vss ec_trim_dac
-xbuffer sh_out blh vblp acq park ib_buffer vdd vss ec_blh_buffer
+xbuffer sh_out blh blh_on vblp acq park ib_buffer vdd vss ec_blh_buffer
+* the csa's and the buffer's loops are broken at their cells' loop ports: 0 V between the
+* follower's output and the fed-back node, and a current injection at the latter
+vprobe_csa csa_on csa_out 0
+vprobe_buf blh_on blh 0
 * baseline loop broken between the buffer and the transconductor
 vbreak blh blh_gm 0
 xgm blh_gm vbl sum park ib_gm vdd vss ec_blh_gm
@@ -38,19 +42,19 @@ ibuf 0 blh dc 0 ac 0
 iblh 0 blh_gm dc 0 ac 0
 
 .control
-save v(vbl) v(sh_out) v(xcsa.out_n) v(csa_out) i(v.xcsa.vprobe) v(xshaper.oa) v(xshaper.ob) i(v.xshaper.vprobe) v(xbuffer.out_n) v(blh) i(v.xbuffer.vprobe) v(blh_gm) i(vbreak)
+save v(vbl) v(sh_out) v(csa_on) v(csa_out) i(vprobe_csa) v(xshaper.oa) v(xshaper.ob) i(v.xshaper.vprobe) v(blh_on) v(blh) i(vprobe_buf) v(blh_gm) i(vbreak)
 op
 let offset = 1000 * (v(sh_out) - v(vbl))
 echo "baseline_offset_mv = $&offset"
 
 * each loop alone: a 1 V run and a 1 A run
-alter @v.xcsa.vprobe[acmag] = 1
+alter @vprobe_csa[acmag] = 1
 ac dec 20 100 3g
-wrdata csa_v.dat v(xcsa.out_n) v(csa_out)
-alter @v.xcsa.vprobe[acmag] = 0
+wrdata csa_v.dat v(csa_on) v(csa_out)
+alter @vprobe_csa[acmag] = 0
 alter @icsa[acmag] = 1
 ac dec 20 100 3g
-wrdata csa_i.dat i(v.xcsa.vprobe)
+wrdata csa_i.dat i(vprobe_csa)
 alter @icsa[acmag] = 0
 
 alter @v.xshaper.vprobe[acmag] = 1
@@ -62,13 +66,13 @@ ac dec 20 100 3g
 wrdata shaper_i.dat i(v.xshaper.vprobe)
 alter @ish[acmag] = 0
 
-alter @v.xbuffer.vprobe[acmag] = 1
+alter @vprobe_buf[acmag] = 1
 ac dec 20 100 3g
-wrdata buffer_v.dat v(xbuffer.out_n) v(blh)
-alter @v.xbuffer.vprobe[acmag] = 0
+wrdata buffer_v.dat v(blh_on) v(blh)
+alter @vprobe_buf[acmag] = 0
 alter @ibuf[acmag] = 1
 ac dec 20 100 3g
-wrdata buffer_i.dat i(v.xbuffer.vprobe)
+wrdata buffer_i.dat i(vprobe_buf)
 alter @ibuf[acmag] = 0
 
 alter @vbreak[acmag] = 1

@@ -1,4 +1,7 @@
-.subckt ec_blh_buffer in out vblp acq park ib vdd vss
+* out_n is the follower's output and out the node of c_l: the loop is closed outside the cell
+* (every instance ties both ports to one net), so the loop-gain bench can break it there and
+* the drawn cell holds no ideal source
+.subckt ec_blh_buffer in out out_n vblp acq park ib vdd vss
 
 * control inverters
 xmpa1 acqb acq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -177,9 +180,6 @@ xmf top x out_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * level within ACQ. standard-vt switch on the drain side: nothing leaks at 85 C
 xmta0 ta ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtas top acqb ta vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* loop probe: 0 V, a wire except in the loop-gain bench
-vprobe out_n out 0
 
 * c_l 5 pF
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49

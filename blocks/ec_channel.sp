@@ -4,13 +4,13 @@
 xbias pd ib_csa1 ib_csa2 ib_csasf ib_shaper ib_buffer ib_gm ib_comparator ib_dac vbl vblp vdd vss ec_bias
 
 * signal path
-xcsa in csa_out ib_csa1 ib_csa2 ib_csasf vdd vss ec_csa
+xcsa in csa_out csa_out ib_csa1 ib_csa2 ib_csasf vdd vss ec_csa
 xshaper csa_out sum sh_out vbl cal ib_shaper vdd vss ec_shaper
 xcomparator sh_out vth vbl cal trp trn comp ib_comparator vdd vss ec_comparator
 xdac trim0 trim1 trim2 trim3 trim4 trim5 cal trp trn ib_dac vdd vss ec_trim_dac
 
 * baseline holder
-xbuffer sh_out blh vblp acq park ib_buffer vdd vss ec_blh_buffer
+xbuffer sh_out blh blh vblp acq park ib_buffer vdd vss ec_blh_buffer
 xgm blh vbl sum park ib_gm vdd vss ec_blh_gm
 
 * wake sequencer and offset search, co-simulated

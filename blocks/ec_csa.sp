@@ -1,4 +1,7 @@
-.subckt ec_csa in out ib1 ib2 ibsf vdd vss
+* out_n is the follower's output and out the feedback node: the loop is closed outside the
+* cell (every instance ties both ports to one net), so the loop-gain bench can break it there
+* and the drawn cell holds no ideal source
+.subckt ec_csa in out out_n ib1 ib2 ibsf vdd vss
 
 * input device
 * 32 units of 10/0.15 at 300 uA, moderate inversion: gm1 5.5-6 mS for noise
@@ -24,9 +27,6 @@ xm9 vdd hi out_n vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=46.4 as=4
 * sinks the 45 uA of rin and rf at a 100 fC peak; the edge of a 100 fC pulse asks
 * more, so its step overshoots by up to 13 % (the cr-rc filtered peak by 1.5 %)
 xm10 out ibsf vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
-
-* loop probe: 0 V, a wire except in the loop-gain bench
-vprobe out_n out 0
 
 * feedback, rf 20 kohm, cf 0.6 pf: 12 ns
 xrf out in vss sky130_fd_pr__res_high_po w=1 l=60

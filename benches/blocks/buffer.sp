@@ -1,5 +1,5 @@
 baseline holder buffer: offset, slew rates, small-signal bandwidth
-xb in out vblp acq park ib vdd vss ec_blh_buffer
+xb in out out vblp acq park ib vdd vss ec_blh_buffer
 vss vss 0 0
 vdd vdd 0 {vdd}
 ib vdd ib 10u

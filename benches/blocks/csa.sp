@@ -5,7 +5,7 @@ vpins vdd vddpins 0
 iib1 vddpins ib1 10u
 iib2 vddpins ib2 10u
 iibsf vddpins ibsf 10u
-xcsa in out ib1 ib2 ibsf vddcsa 0 ec_csa
+xcsa in out out ib1 ib2 ibsf vddcsa 0 ec_csa
 
 * detector and charge, triangles 2 ns wide every 200 ns
 cdet in 0 5p
