@@ -1,6 +1,6 @@
 loop gain of the csa, shaper, buffer and baseline loops, counting configuration
-xbias pd ib_csa1 ib_csa2 ib_csasf ib_shaper ib_buffer ib_gm ib_comparator ib_dac vbl vblp vdd vss ec_bias
-xcsa in csa_out csa_on ib_csa1 ib_csa2 ib_csasf vdd vss ec_csa
+xbias pd ib_csa1 ib_csa2 ib_csasf ib_shaper ib_buffer ib_gm ib_comparator ib_dac rep vbl vblp vdd vss ec_bias
+xcsa in csa_out csa_on rep ib_csa1 ib_csa2 ib_csasf vdd vss ec_csa
 xshaper csa_out sum sh_out vbl cal ib_shaper vdd vss ec_shaper
 xcomparator sh_out vth vbl cal trp trn comp ib_comparator vdd vss ec_comparator
 xdac t0 t1 t2 t3 t4 t5 cal trp trn ib_dac vdd vss ec_trim_dac

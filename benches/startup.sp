@@ -1,5 +1,7 @@
 bias start-up from power-down release and from a supply ramp
-xb pd ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vbl vblp vdd vss ec_bias
+xb pd ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 rep vbl vblp vdd vss ec_bias
+* the csa's baseline replica (10 units of its input device, diode-connected)
+xlrep rep rep vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 * consumers' input diodes and 0.2 pF of wire on each bias line
 xl1 ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,4 +1,4 @@
-.subckt ec_bias pd ib_csa1 ib_csa2 ib_csasf ib_shaper ib_buffer ib_gm ib_comparator ib_dac vbl vblp vdd vss
+.subckt ec_bias pd ib_csa1 ib_csa2 ib_csasf ib_shaper ib_buffer ib_gm ib_comparator ib_dac rep vbl vblp vdd vss
 
 * power-down inverter
 xmpi pdb pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,10 +38,9 @@ xmo6 ib_gm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xmo7 ib_comparator pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo8 ib_dac pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* baseline reference: one unit of the csa input device at its current density
-xmor rep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* w = 10 x 32/30: 10 uA here matches 300 uA in 32 units of 10 um
-xmrep rep rep vss vss sky130_fd_pr__nfet_01v8 w=10.67 l=0.15 ad=3.09 as=3.09 pd=22.5 ps=22.5
+* baseline reference: 37.4 uA into rep, the replica of the csa's input device that is drawn
+* beside it in ec_csa (10 units of m1, 4 % denser than m1)
+xmor rep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.97 l=2 nf=3 ad=4.34 as=4.34 pd=31.24 ps=31.24
 xrpark rep vblp vss sky130_fd_pr__res_high_po w=1 l=1
 * filter: the shaper sees vbl with a noise gain near 2, so the replica's noise is cut above 0.17 MHz
 xrf rep vbl vss sky130_fd_pr__res_high_po w=0.35 l=240

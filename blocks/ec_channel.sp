@@ -1,10 +1,10 @@
 .subckt ec_channel in vth vbl clk pd comp trim5 trim4 trim3 trim2 trim1 trim0 done vdd vss
 
 * bias and baseline reference
-xbias pd ib_csa1 ib_csa2 ib_csasf ib_shaper ib_buffer ib_gm ib_comparator ib_dac vbl vblp vdd vss ec_bias
+xbias pd ib_csa1 ib_csa2 ib_csasf ib_shaper ib_buffer ib_gm ib_comparator ib_dac rep vbl vblp vdd vss ec_bias
 
 * signal path
-xcsa in csa_out csa_out ib_csa1 ib_csa2 ib_csasf vdd vss ec_csa
+xcsa in csa_out csa_out rep ib_csa1 ib_csa2 ib_csasf vdd vss ec_csa
 xshaper csa_out sum sh_out vbl cal ib_shaper vdd vss ec_shaper
 xcomparator sh_out vth vbl cal trp trn comp ib_comparator vdd vss ec_comparator
 xdac trim0 trim1 trim2 trim3 trim4 trim5 cal trp trn ib_dac vdd vss ec_trim_dac

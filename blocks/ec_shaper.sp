@@ -11,9 +11,10 @@ xmnc2 calh calb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xmsw inp calb rin_a vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=9.7 as=9.7 pd=46 ps=46
 xmsp rin_a calh sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* rin 3.7 k, rsh 6.85 k, csh 1.46 p: tau2 = 10 ns. both are below the first cut (4 k, 12 ns):
+* rin 6.75 k (3.7 k with cf 0.6 pf; the gain goes as rf/(rin csh), so rin follows rf), rsh 6.85 k, csh 1.46 p:
+* tau2 = 10 ns. both are below the first cut (4 k, 12 ns):
 * with the output filter the peaking time reached 26 ns at ss, 0 C, and rin wins back its gain
-xrin rin_a sum vss sky130_fd_pr__res_high_po w=1 l=10.2
+xrin rin_a sum vss sky130_fd_pr__res_high_po w=0.69 l=13.5
 xrsh ob sum vss sky130_fd_pr__res_high_po w=1 l=19.9
 xcsh ob sum sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
@@ -28,8 +29,13 @@ xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * tail 180 uA
 xmt tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=9.7 as=9.7 pd=46 ps=46
 * input pair, 90 uA each near weak inversion: gm about 2 mS for noise
-xmi1 d1 sum tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=19.3 as=19.3 pd=92 ps=92
-xmi2 d2 vbl tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=19.3 as=19.3 pd=92 ps=92
+* bodies on vdd: the body effect lifts the tail most where the supply is highest, so the pair
+* keeps its drain-source room over the loads' v_gs at ff, 1.98 V, 85 C, where the bias is 1.6
+* times nominal. with bodies on the tail the pair went into triode there (vds 0.2 V, vdsat 0.25 V),
+* which cut the gain to 0.96 mV/fC and raised the enc to 1542 e-; a standard-vt pair mended ff
+* but left the tail no room at ss, 1.62 V, 0 C (peaking 36 ns) (pulse and noise benches)
+xmi1 d1 sum tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=19.3 as=19.3 pd=92 ps=92
+xmi2 d2 vbl tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=19.3 as=19.3 pd=92 ps=92
 * loads at 1.4 times the first cut's overdrive: their noise current was the largest in the channel
 * at w/l = 24; lvt for the headroom: w/l = 6 left the pair in triode at ff, 85 C
 xml1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=4 ad=5.8 as=5.8 pd=28 ps=28

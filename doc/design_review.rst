@@ -175,3 +175,91 @@ another run.
      - Staircase steps of 250 ns in place of 1 us (27.6 us a run in place of 46.8 us); at ss on four seeds the codes were the same and the offsets 0.1 to 0.2 fC higher while the old step was still settling (design notes)
      - Whole run's time in the closing record
      - met: the channel's whole run took 14 min 39 s on 8 cores
+
+Review of a gated baseline holder
+---------------------------------
+
+A change to the architecture for count_after_burst (R2, R11) was put to one design reviewer,
+given only the specification, the architecture and the plan: during counting, the comparator's
+output opens a pass gate between the buffer's output stage and C_L, for at most two clock
+periods, with the buffer's feedback taken from its output stage. The reviewer worked the cases
+by hand and with small numerical models of the CR-RC shape (no simulation of the channel). The
+plan is not built: G1 and G2 show that the gate alone does not reach the 0.8 mV the count needs
+at ss, since the charge dumped from the follower's drain node lands before the comparator can
+open the gate, and the tail after it closes is still outside the buffer's linear range.
+count_after_burst stays pending with the three attempts recorded in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 7 27 24 18
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Bench, row or test
+     - Status
+   * - G1: the dump from the follower's drain node and the first climb land in C_L within 0.1 to 0.5 ns of a 100 fC pulse's onset, before hold rises (comparator delay 5 to 15 ns at ss)
+     - high
+     - Keep the clamp on the drain node; or open the gate before the buffer sees the pulse (a delay at the buffer's input longer than comp to hold, or a trigger from the gain stage's overload)
+     - buffer block bench with hold delayed by the comparator's delay at ss; count_after_burst
+     - open: the plan is not built
+   * - G2: when the gate closes the input is still 1.5 to 2 mV above C_L, outside the 0.6 to 1.6 mV linear range, so the capped climb resumes for about 14 ns; 0.2 to 0.9 mV a pulse against the plan's 0.05
+     - high
+     - Hold for 30 to 40 ns after comp falls, from a delay in the buffer, or release on a lower level
+     - train at ss and ff, shift read 200 ns after the burst
+     - open: the plan is not built
+   * - G3: the model would not know the gate, and model_agreement would miss by up to 3.2 mV
+     - high
+     - The model's baseline holder gets the gate, fitted from block runs
+     - Row model_agreement
+     - open: the model is not built (pending: model_bench)
+   * - G4: a two-clock bound against a 77 to 116 ns time over threshold, with pulses locked to the clock, can set the bound on every pulse of a train and switch the gate off for all of it
+     - high
+     - Bound of three or more samples, cleared on comp falling; state the synchroniser's latency
+     - logic bench with the time over threshold and the phase swept
+     - open: the plan is not built
+   * - G5: with the gate open the buffer drives 0.13 pF; crossover about 38 times higher, margin an estimated 43 to 62 deg
+     - medium
+     - Size the hold capacitor or compensate the gain stage for 45 deg or more with hold high
+     - loops with hold high
+     - open: the plan is not built
+   * - G6: at ss, 1.62 V and a 0.6 V level the pmos of the pass gate is off; only the nmos conducts (4 to 10 kOhm)
+     - low
+     - nmos switch with a dummy sized to the measured split
+     - R_on at the crossings; change of C_L per toggle
+     - open: the plan is not built
+   * - G7: SETTLE runs ungated; at done the equilibrium moves by 1.5 to 3.5 mV, about 0.6 us of the wake's 1.95 us spare at ss
+     - medium
+     - Enable the gate from SETTLE
+     - wake_pulsed at ss
+     - open: the plan is not built
+   * - G8: power-down during a pulse shares 0.13 pF x 75 mV into the parked C_L
+     - low
+     - Gate forced closed by pd, ordered after park
+     - reset test; a power-down-mid-pulse case in wake
+     - open: the plan is not built
+   * - G9: a 1 pC pulse is cut mid-pulse by the bound and costs what a 100 fC pulse costs today
+     - low
+     - None needed for a row; a 1 pC train on the model
+     - model record
+     - open: the plan is not built
+   * - G10: comparator chatter near threshold biases C_L low by about 0.2 mV; no lock-up found
+     - low
+     - None
+     - logic bench with a chattering comp
+     - open: the plan is not built
+   * - G11: the asynchronous comp-to-hold path needs a max-delay constraint and a false path on the synchroniser in the flow
+     - low
+     - Constraints in the flow script
+     - flow rows
+     - open: the plan is not built
+   * - G12: the drawn buffer, the ports table, the mode table and the wrapper's vector all change; the 10 MHz claim is unsupported
+     - low
+     - With the build, if it goes ahead
+     - core.toml LVS; baseline_shift_10mhz
+     - open: the plan is not built
+   * - G13: after a -100 fC pulse the 4 fC pulses freeze C_L for 20 to 25 % of its climb back
+     - low
+     - None
+     - Rows count_tt and count
+     - open: the plan is not built

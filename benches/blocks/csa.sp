@@ -5,7 +5,7 @@ vpins vdd vddpins 0
 iib1 vddpins ib1 10u
 iib2 vddpins ib2 10u
 iibsf vddpins ibsf 10u
-xcsa in out out ib1 ib2 ibsf vddcsa 0 ec_csa
+xcsa in out out replica ib1 ib2 ibsf vddcsa 0 ec_csa
 
 * detector and charge, triangles 2 ns wide every 200 ns
 cdet in 0 5p
@@ -15,10 +15,11 @@ iq 0 in pwl(0 0 50n 0 51n 4u 52n 0
 + 650n 0 651n 200u 652n 0
 + 850n 0 851n 300u 852n 0
 + 1050n 0 1051n 400u 1052n 0
-+ 1250n 0 1251n 500u 1252n 0)
++ 1250n 0 1251n 500u 1252n 0
++ 1450n 0 1451n -100u 1452n 0)
 
 * next stage: rin to the shaper's summing node, held at the output level
-xrin out sum 0 sky130_fd_pr__res_high_po w=1 l=11.15
+xrin out sum 0 sky130_fd_pr__res_high_po w=0.69 l=13.5
 vsum sum 0 0.6
 cwire out 0 0.3p
 
@@ -28,9 +29,8 @@ eshape shapein 0 out 0 1
 rshape shapein shaped 12k noisy=0
 cshape shaped 0 1p
 
-* baseline replica as the bias generator builds it: one unit of m1 at 300/32 uA
-ireplica vdd replica 9.375u
-xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* baseline replica, drawn in the cell: fed 37.4 uA as the bias generator does
+ireplica vdd replica 37.4u
 
 * loop gain injections, idle in the transient
 iacin 0 in dc 0 ac 0
@@ -38,6 +38,8 @@ iacout 0 out dc 0 ac 0
 
 .control
 save v(out) v(in) v(shaped) v(replica) v(vdd) v(xcsa.hi) v(ib1) v(ib2) v(ibsf) i(vblock) i(vpins)
+save @m.xcsa.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcsa.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcsa.xm5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcsa.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 op
 let vrest = v(out)
 alter vsum dc = vrest
@@ -57,8 +59,13 @@ end
 let pin_room_v = v(vdd) - pin_top
 let replica_offset_mv = 1e3*(v(out) - v(replica))
 print out_dc i_vdd_ua i_pins_ua replica_offset_mv load_room_v pin_room_v
+* headroom of the cascoded load at rest: |vds| - |vdsat| of both devices
+let m1_gm_id = @m.xcsa.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xcsa.xm1.msky130_fd_pr__nfet_01v8[id]
+let m4_room_rest_mv = 1e3*(abs(@m.xcsa.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcsa.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m5_room_rest_mv = 1e3*(abs(@m.xcsa.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcsa.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+print m1_gm_id m4_room_rest_mv m5_room_rest_mv
 
-tran 20p 1.45u
+tran 20p 1.75u
 set tran_plot = $curplot
 * baseline 1 ns before each pulse; out minimum within 40 ns, filtered peak within 80 ns
 meas tran base4 find v(out) at=49n
@@ -154,6 +161,16 @@ end
 let csa_room_mv = (csa_linear_fc - 100)*gain_mv_fc
 print gain_mv_fc gain_100fc_mv_fc out_min_v rise_ns tau_ns
 print step_ratio_100 shaped_ratio_100 csa_linear_fc shaped_linear_fc csa_room_mv
+* the -100 fC pulse lifts hi: the load's headroom at its least, and out's step back
+let r4 = 1e3*(abs(@m.xcsa.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcsa.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let r5 = 1e3*(abs(@m.xcsa.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcsa.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+meas tran m4_room_neg_mv min r4 from=1450n to=1600n
+meas tran m5_room_neg_mv min r5 from=1450n to=1600n
+meas tran hi_neg_v max v(xcsa.hi) from=1450n to=1600n
+meas tran base_neg find v(out) at=1449n
+meas tran high_neg max v(out) from=1450n to=1490n
+let neg_ratio_100 = (high_neg - base_neg)/(25*step4)
+print neg_ratio_100
 
 * loop gain at 5 pF, closed loop, operating point unmoved:
 * forward gain from an injection into in, return from an injection into out
