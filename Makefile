@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 include rtl/Makefile.inc
 
-.PHONY: all sim wake mc blocks comparator crossings cosim-check pytest test layout pex model datasheet clean
+.PHONY: all sim wake mc blocks comparator crossings crossings-channel cosim-check pytest test layout pex model datasheet clean
 
 all: cosim
 
@@ -27,7 +27,7 @@ mc: cosim
 
 # each block's own bench at the three corners, and at the crossings of the ranges
 BLOCKS := signoff/local/blocks.toml
-BLOCK_BENCHES := buffer buffer_pulses shaper comparator gm startup
+BLOCK_BENCHES := csa buffer buffer_pulses shaper comparator gm startup
 CROSSINGS := ss_hot,ff_low_supply,ss_rc_low,ff_rc_high
 
 blocks:
@@ -38,6 +38,11 @@ comparator:
 
 crossings:
 	$(SIGNOFF) sim $(BLOCKS) $(BLOCK_BENCHES) --corner ss,$(CROSSINGS) --out build/signoff/crossings
+
+# the channel's pulse and mc benches where passives cross the transistors' corner
+crossings-channel: cosim layout
+	$(SIGNOFF) sim signoff/local/channel_crossings.toml pulse --corner ss_rc_low,ff_rc_high --out build/signoff/crossings_channel
+	$(SIGNOFF) sim signoff/local/channel_crossings.toml mc --corner ss_rc_low,ff_rc_high --samples 8 --out build/signoff/crossings_channel_mc
 
 cosim-check: cosim
 	ngspice -b benches/blocks/ctrl_cosim.sp | grep -E "^(t_done_us|trim_final|cosim_ok) "

@@ -3,6 +3,49 @@
 Each entry is a failure met while designing the first cut: what was seen, its cause and the fix.
 Figures name the run that gave them; all are schematic simulations.
 
+## Charge-sensitive amplifier
+
+**The load had no cascode, and M1 was in moderate inversion.** The first cut's load was one pmos
+(320/4), and M1 was 32 units of 10/0.15 at 300 uA, gm/I_D 18.7 /V; at ss, 1.62 V, 0 C the high
+node sat 0.344 V below vdd, room for one device only. The rework (csa block bench, schematic,
+`signoff sim signoff/local/blocks.toml csa --corner C`):
+
+- M1 is 100 units at 360 uA: gm/I_D 22.5 at tt, 27 C, 24.1 at ss, 0 C, 20.0 at 85 C.
+- The load is xm4 320/1.5 cascoded by xm5 320/0.5 in weak inversion. The cascode's gate comes
+  from one xm5 unit at 5 uA under 40 kOhm, so xm4 keeps about 0.2 V across it. The I1 reference
+  is cascoded the same way.
+- The follower is an lvt nmos of 240 um with its body on its source (its own p-well in a deep
+  n-well), so no body effect: the high node rests 0.45 V below vdd at ss, 0 C (0.78 V at tt).
+- Headroom, |vds| - |vdsat|, at rest and at the peak of a -100 fC pulse:
+
+  | corner | xm4 at rest | xm4 at -100 fC | xm5 at rest | xm5 at -100 fC | -100 fC step |
+  |---|---|---|---|---|---|
+  | tt, 27 C | 81 mV | 62 mV | 477 mV | 215 mV | 97 % |
+  | ss, 1.62 V, 0 C | 94 mV | 38 mV | 153 mV | -49 mV | 88 % |
+  | ss, 1.62 V, 85 C | 89 mV | 59 mV | 258 mV | 22 mV | 93 % |
+  | ff, 1.98 V, 85 C | 57 mV | 41 mV | 885 mV | 616 mV | 101 % |
+
+  (rest figures at tt, ss and ff of the first rework step at 300 uA; -100 fC figures at 360 uA.)
+  So at ss, 0 C a -100 fC pulse lifts the high node until xm5 is 49 mV into triode at the peak,
+  and the CSA's step falls 12 % short for that pulse. That is the budget for the upward swing: the
+  -100 fC pulse in the 4 fC train still costs no count (train at ss, row count: 0).
+- Phase margin at 5 pF: 66 to 81 deg over tt, ss, ss hot and ff (csa bench); the loops bench
+  gives 67.1 at ss and 83.0 at ff.
+
+**Cf 0.333 pF with Rf 36 kOhm and Rin 6.75 kOhm.** Rf Cf stays 12 ns. Rf's noise current falls as
+1/Rf, and Rin follows Rf so that the gain, which goes as Rf/(Rin Csh), stays put: 1.00 to 1.18
+mV/fC over the three corners and temperatures (pulse bench). The CSA's step per charge rises to
+2.1 mV/fC, so it is linear within 5 % up to 91 fC at ff (175 fC at ss), and the shaped peak to
+143 fC at ff; pulse.csa_floor_mv keeps 159 to 216 mV of room beyond the 100 fC step. With Cf
+smaller the CSA rises more slowly, and the peaking time at ss, 85 C reached 24.94 ns; Cc went from
+0.15 to 0.12 pF and M1's current from 300 to 360 uA, which brought it to 24.40 ns.
+
+**The vbl replica.** It is 10 units of M1, diode-connected, fed 37.4 uA (4 % denser than M1) and
+drawn beside M1 in the CSA; the bias generator feeds it and filters its level. csa_out - vbl is
+-1.6 to +2.6 mV over ss, ss hot and ff (csa bench, replica_offset_mv). In 8 mismatch samples at
+ss the comparator had been low at least 1.18 us when done rose, and the shaper was within 1.02 mV
+of its final value (mc, ss, 8 samples).
+
 ## Shaper
 
 **The first shaper OTA had positive feedback.** The summing node went to the pair side whose drain
@@ -91,9 +134,8 @@ missed (buffer bench, tt, 16 samples).
 
 ## Noise
 
-**The equivalent noise charge is over its 1500 e limit.** Three attempts are recorded; the row
-stays pending with its best figure (noise bench, `signoff sim signoff/channel.toml noise`,
-schematic):
+**The equivalent noise charge was over its 1500 e limit.** Four attempts are recorded (noise
+bench, `signoff sim signoff/channel.toml noise`, schematic):
 
 1. The first cut gave about 2700 e at tt, 27 C. Most of the output noise lay above the shaping
    band, where the shaper's loop no longer shapes the OTA's own noise, and the pmos rail's diode
@@ -108,33 +150,38 @@ schematic):
    1506 e at tt, 27 C. In the whole run of commit b380e7a the row reads 1381 to 1710 e: 1494 e
    at tt, 27 C, and 1634 to 1710 e at 85 C, where it is missed.
 
-What is left is the CSA's input device and the shaper's pair, set by their currents within the
-power budget; the next step is to move current from the shaper's second stage into the CSA's M1,
-after the whole specification is built.
+4. The CSA's rework and the shaper's pair (this design). Cf 0.333 pF, Rf 36 kOhm, Rin 6.75 kOhm
+   and M1 at 360 uA, as in the CSA's notes. At ff, 1.98 V, 85 C the bias is 1.6 times nominal,
+   and the shaper's pair (lvt, bodies on the tail) went into triode: vds 0.2 V against a vdsat
+   of 0.25 V, with the loads at 0.74 V of v_gs. Its loop gain fell, the gain fell to 0.96
+   mV/fC and the enc rose to 1542 e-. A standard-vt pair mended ff (1420 e-) but left the tail
+   device no room at ss, 1.62 V, 0 C, where the peaking time reached 36 ns. The pair's bodies
+   now sit on vdd: the body effect lifts the tail most where the supply is highest. enc at 85 C
+   is then 1405 e- at tt, 1467 e- at ss and 1423 e- at ff (noise bench, schematic, with the
+   transconductor extracted), so the row is met on the schematic, with 2 % of margin at ss.
 
 **Where the noise comes from.** Per-device `.noise` at the shaper output against vbl, integrated
-1 kHz to 1 GHz, at ss, 85 C (the noise bench's deck with `noise v(sh_out,vbl) iq dec 20 1k 1g 1`,
-`setplot noise2`, `print all`; schematic, before the CSA's rework), as shares of the output noise
-power (264 uV rms, 1710 e-):
+1 kHz to 1 GHz (the noise bench's deck with `noise v(sh_out,vbl) iq dec 20 1k 1g 1`, `setplot
+noise2`, `print all`; schematic), as shares of the output noise power:
 
-| source | share |
-|---|---|
-| CSA input device M1 | 21 % |
-| CSA feedback resistor Rf | 16 % |
-| shaper OTA loads (two devices) | 14 % |
-| shaper OTA input pair | 9 % |
-| Rin | 5 % |
-| shaper output filter resistor | 4 % |
-| vbl filter resistor | 3 % |
-| Rsh | 3 % |
-| shaper second stage | 2 % |
-| CSA load, vbl replica, transconductor's pair | about 1.5 % each |
+| source | before, ss, 85 C (1710 e-) | after, ss, 85 C (1467 e-) | after, ff, 85 C (1423 e-) |
+|---|---|---|---|
+| CSA input device M1 | 21 % | 20 % | 19 % |
+| CSA feedback resistor Rf | 16 % | 12 % | 11 % |
+| shaper OTA loads (two devices) | 14 % | 12 % | 11 % |
+| shaper OTA input pair | 9 % | 7 % | 7 % |
+| shaper output filter resistor | 4 % | 5 % | 5 % |
+| Rin | 5 % | 4 % | 4 % |
+| Rsh | 3 % | 4 % | 4 % |
+| shaper second stage | 2 % | 3 % | 3 % |
+| CSA load xm4 | 1.5 % | 2.5 % | 3 % |
+| vbl filter resistor | 3 % | 1.4 % | under 1.4 % |
 
-The OTA's loads cannot trade gm for overdrive here: at ff, 85 C the pair already has only 10 mV
-between vds and vdsat (operating point of the same deck), so anything that lifts the loads' v_gs
-puts the pair in triode. The levers left are the CSA's: Cf 0.45 pF with Rf 27 kOhm and Rin 5 kOhm,
-and a wider M1 in weak inversion. That rework is under way and is not in this design; the table
-after it is not taken yet.
+The shares of the shaper's own sources fell less than the CSA's gain per charge rose, since the
+channel's gain was kept: the OTA's noise sees a noise gain of 1 + Zf/Rin, which Rin's rise cuts
+only in part. The next levers, if the extracted core needs them: M1's current (the power at tt is
+1.92 mW of 2.2 before the last 60 uA), and the output filter's resistor (half the resistance and
+twice the capacitance cut its share by half).
 
 **Mismatch: the buffer's offset and its up rate.** The first whole `signoff run` with mismatch
 held three of 48 searches on a baseline that had not settled, and at tt one search ran the trim to
