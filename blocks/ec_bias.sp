@@ -12,7 +12,7 @@ xmn2b pg nb ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 xmn2c pg nb ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn2d pg nb ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 8.6 kohm: 10 uA at tt, 7.5 uA at ss and 14.5 uA at ff, 85 C
-xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=26
+xrs ns vss vss sky130_fd_pr__res_high_po w=0.69 l=17.62
 xmp1 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -41,7 +41,7 @@ xmo8 ib_dac pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 * baseline reference: 37.4 uA into rep, the replica of the csa's input device that is drawn
 * beside it in ec_csa (10 units of m1, 4 % denser than m1)
 xmor rep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.97 l=2 nf=3 ad=4.34 as=4.34 pd=31.24 ps=31.24
-xrpark rep vblp vss sky130_fd_pr__res_high_po w=1 l=1
+xrpark rep vblp vss sky130_fd_pr__res_high_po w=0.69 l=0.5
 * filter: the shaper sees vbl with a noise gain near 2, so the replica's noise is cut above 0.17 MHz
 xrf rep vbl vss sky130_fd_pr__res_high_po w=0.35 l=240
 xcf vbl vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45

@@ -53,7 +53,7 @@ xcint3 vi vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
 * output: degenerated pmos against a 5 uA sink; 50 k keeps its noise near that of 25 k
 * and leaves +5 uA of range at ss
 xmo out vi so vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrso vdd so vss sky130_fd_pr__res_high_po w=0.5 l=60
+xrso vdd so vss sky130_fd_pr__res_high_po w=0.35 l=40
 xmk0 out ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk1 out ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk2 out ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -67,7 +67,7 @@ xmrp2 vmid ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xmrp3 vmid ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrp4 vmid ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmro vmid vmid sor vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsor vdd sor vss sky130_fd_pr__res_high_po w=0.5 l=60
+xrsor vdd sor vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * park: integrator held at vmid
 xmpkn vi parkh vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -15,7 +15,7 @@ xmsp rin_a calh sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * tau2 = 10 ns. both are below the first cut (4 k, 12 ns):
 * with the output filter the peaking time reached 26 ns at ss, 0 C, and rin wins back its gain
 xrin rin_a sum vss sky130_fd_pr__res_high_po w=0.69 l=13.5
-xrsh ob sum vss sky130_fd_pr__res_high_po w=1 l=19.9
+xrsh ob sum vss sky130_fd_pr__res_high_po w=0.69 l=13.41
 xcsh ob sum sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * bias: 10 uA in, mirrored to a pmos rail
@@ -45,7 +45,7 @@ xml2 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=4 ad=5.8 as=5.8 pd=28
 xmo oa d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2 nf=4 ad=6.8 as=6.8 pd=32 ps=32
 xmol oa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=4.8 as=4.8 pd=24 ps=24
 * miller compensation with nulling resistor
-xrz d2 cz vss sky130_fd_pr__res_high_po w=1 l=4
+xrz d2 cz vss sky130_fd_pr__res_high_po w=0.69 l=2.44
 xcc cz oa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * loop probe: 0 V, a wire except in the loop-gain bench, which injects through it
@@ -53,6 +53,6 @@ vprobe oa ob 0
 
 * output filter, 2.2 k and 0.8 pF outside the loop: cuts the OTA's noise above the shaping band,
 * where the loop no longer shapes it, and the 1 ns edge spike of a negative charge
-xrf ob out vss sky130_fd_pr__res_high_po w=1 l=6
+xrf ob out vss sky130_fd_pr__res_high_po w=0.69 l=3.82
 xcf out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends ec_shaper

@@ -164,12 +164,12 @@ foreach n $nets {
 # resistors side by side, right of the columns
 set xr [expr $cx(vss) + 2.5]
 set yr [expr $ytop / 2]
-# 0.5 um is no width of the kit's fixed heads; its generator draws it when allowed to
+# 0.35 um, one of the kit's fixed widths
 foreach r {0 1} {
-    device res_high_po_0p35 [expr $xr + 2.0 * $r] $yr 0 w 0.5 l 60 wmax 0.5 guard 0
+    device res_high_po_0p35 [expr $xr + 2.0 * $r] $yr 0 w 0.35 l 40 guard 0
 }
 # tops to vdd, bottoms to so and sor, each on fourth metal to its column
-set yh [expr $yr + 31.0]
+set yh [expr $yr + 21.0]
 rect metal1 [expr $xr-0.25] [expr $yh-0.5] [expr $xr+2.25] [expr $yh+0.5]
 stack $xr $yh
 rect metal4 [expr $cx(vdd)-0.25] [expr $yh-0.25] $xr [expr $yh+0.25]
@@ -177,8 +177,8 @@ via 3 $cx(vdd) $yh
 lappend colys(vdd) $yh
 foreach r {0 1} n {so sor} {
     set xh [expr $xr + 2.0 * $r]
-    set yl [expr $yr - 31.0 - 1.0 - 1.0 * $r]
-    rect metal1 [expr $xh-0.25] $yl [expr $xh+0.25] [expr $yr-31.0]
+    set yl [expr $yr - 21.0 - 1.0 - 1.0 * $r]
+    rect metal1 [expr $xh-0.25] $yl [expr $xh+0.25] [expr $yr-21.0]
     stack $xh $yl
     rect metal4 [expr $cx($n)-0.25] [expr $yl-0.25] $xh [expr $yl+0.25]
     via 3 $cx($n) $yl
