@@ -391,7 +391,6 @@ foreach n $nets {
         }
     }
     set colys($n) $ys
-    puts "COLUMN $n $cx($n) [lsort -real $ys]"
 }
 # out: fourth metal under everything, from cf and rf on the left to its column
 rect metal4 [expr $xcfs-0.24] [expr $yout-0.25] [expr {max($cx(out), $xrfr)+0.25}] [expr $yout+0.25]
@@ -409,8 +408,8 @@ via 3 $cx(vcn) $yg3
 lappend colys(vcn) $yg3
 
 # ---------------------------------------------------------------------------------------------
-# right of the columns: resistors upright, each head on fourth metal to its column; then cc
-# with rz beside it
+# right of the columns: resistors upright, each head on fourth metal to its column; cc with rz
+# under it
 set xr [expr $cx(out) + 2.5]
 proc res {type l x yc top bottom} {
     global cx colys
