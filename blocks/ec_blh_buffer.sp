@@ -1,6 +1,8 @@
 * out_n is the follower's output and out the node of c_l: the loop is closed outside the cell
 * (every instance ties both ports to one net), so the loop-gain bench can break it there and
 * the drawn cell holds no ideal source
+* devices split into equal units below (level shifters, pair, replica, capacitors) as drawn in
+* layout/ec_blh_buffer.tcl; sizes, currents and connections are those of the single devices
 .subckt ec_blh_buffer in out out_n vblp acq park ib vdd vss
 
 * control inverters
@@ -57,9 +59,16 @@ xmps19 ps ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd
 * their v_gs mismatch enters the buffer's offset whole: 32/4 gives 0.96 mV rms a device (kit
 * mismatch). their 0.5 uA sources are 4/8, since each unit's current error shifts the level
 * shifter's v_gs too (8 units at 2/4 were 1.35 mV of the offset, buffer block bench, tt).
-* the body on the source bootstraps the load on sh_out
-xmsi si in vss si sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=50.48
-xmso so out vss so sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=50.48
+* the body on the source bootstraps the load on sh_out. each is four units of 8/4 (32/4 in all),
+* drawn abbaabba, each group of units in its own well on its source
+xmsi0 si in vss si sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsi1 si in vss si sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsi2 si in vss si sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsi3 si in vss si sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmso0 so out vss so sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmso1 so out vss so sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmso2 so out vss so sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmso3 so out vss so sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsib0 si ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsib1 si ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsib2 si ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -79,8 +88,11 @@ xmt1 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 xmt2 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt4 tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp1 xb si tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.6 ps=37.2
-xmp2 x so tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.6 ps=37.2
+* each side two units of 8/1 (16/1 in all), drawn abba
+xmp1a xb si tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp1b xb si tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp2a x so tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp2b x so tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmla0 xb ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmla1 xb ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmla2 xb ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -91,8 +103,8 @@ xmlb1 x ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xmlb2 x ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlb3 x ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlb4 x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrx1 xb vx vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrx2 x vx vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrx1 xb vx vss sky130_fd_pr__res_high_po_0p35 l=200
+xrx2 x vx vss sky130_fd_pr__res_high_po_0p35 l=200
 * replica of the follower, standing on the park level; the two sink units take its current
 * back out, so vblp and vbl do not move. 10 um instead of the 13.3 um of equal density
 * centres the systematic offset over tt, ss and ff (buffer block bench)
@@ -100,22 +112,29 @@ xmrt0 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 xmrt1 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrt2 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrt3 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmr vx vx vblp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=22.6 ps=22.6
+* two units of 5/0.5 (10/0.5 in all, the finger of the two-finger device), drawn either side of
+* the follower
+xmr0 vx vx vblp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmr1 vx vx vblp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmrs0 vblp ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrs1 vblp ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * four load units a side are fixed at 0.5 uA, the fifth is trimmed by a slow common-mode loop to
 * make the loads exactly half the tail, so no current crosses the 200 k pair on average and the
 * outputs' midpoint sits at vx. with most of the load fixed the outputs never collapse at power-up
-xrs1 xb cm vss sky130_fd_pr__res_high_po w=0.35 l=1600
-xrs2 x cm vss sky130_fd_pr__res_high_po w=0.35 l=1600
+xrs1 xb cm vss sky130_fd_pr__res_high_po_0p35 l=1600
+xrs2 x cm vss sky130_fd_pr__res_high_po_0p35 l=1600
 xmct ctail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc1 cd cm ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmc2 pg vx ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmcl1 cd cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcl2 pg cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1 pF: this loop crosses near 2 MHz, well below the 20 MHz output pole
-xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 1 pF: this loop crosses near 2 MHz, well below the 20 MHz output pole. four units of 11 by 11,
+* the area of one of 22 by 22
+xcpg0 pg vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcpg1 pg vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcpg2 pg vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcpg3 pg vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * slew-limited output: a follower whose drain current is capped
 * up: 337 - 300 nA -> 0.0075 V/us; down: 300 nA -> 0.06 V/us on 5 pF. the up rate is about a
@@ -181,8 +200,11 @@ xmf top x out_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xmta0 ta ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtas top acqb ta vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* c_l 5 pF
-xcl out vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+* c_l 5 pF: four units of 24.5 by 24.5, the area of one of 49 by 49
+xcl0 out vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+xcl1 out vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+xcl2 out vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+xcl3 out vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 * park: c_l held at the baseline reference
 xmpk out parkh vblp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ec_blh_buffer
