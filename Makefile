@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 include rtl/Makefile.inc
 
-.PHONY: all sim wake mc blocks comparator crossings cosim-check pytest test layout pex model datasheet clean
+.PHONY: all sim wake mc blocks comparator crossings cosim-check pytest test layout pictures pex model datasheet clean
 
 all: cosim
 
@@ -61,6 +61,12 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1
 	test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# a picture of each drawn cell, for doc/; the wide buffer gets more pixels
+pictures: $(patsubst build/layout/%.gds,doc/%.png,$(LAYOUTS))
+
+doc/%.png: build/layout/%.gds
+	$(PYTHON) scripts/plot_layout.py $< $@ $(if $(filter ec_blh_buffer,$*),--width 1400)
 
 # extraction and netgen's match of the drawn core, then the channel's pulse bench
 pex: layout cosim

@@ -215,16 +215,16 @@ set y [expr {$y + 1.0}]
 set yp1 $y
 lassign [row $xp1 $y nsub vdd 0 $p1 {top ta tc pq acqb parkb parkh} \
     {ph acqb out pq acq park parkb}] y
-rect nwell [expr $xp1-0.2] $nwell_bottom [expr $c0-1.3] [expr $y-0.2]
+rect nwell [expr $xp1-0.5] $nwell_bottom [expr $c0-0.5] [expr $y-0.2]
 set yp3 $y
 lassign [row [right $p3] $y nsub vdd 0 $p3 {ph xb x vx} {ph pg}] y
-rect nwell [expr [right $p3]-0.2] [expr $yp3-0.2] [expr $c0-1.3] [expr $y-0.2]
+rect nwell [expr [right $p3]-0.5] [expr $yp3-0.2] [expr $c0-0.5] [expr $y-0.2]
 set yp4 $y
 lassign [row [right $p4] $y nsub vdd 0 $p4 {si so cd pg} {ph cd}] y
-rect nwell [expr [right $p4]-0.2] [expr $yp4-0.2] [expr $c0-1.3] [expr $y-0.2]
+rect nwell [expr [right $p4]-0.5] [expr $yp4-0.2] [expr $c0-0.5] [expr $y-0.2]
 set yp2 $y
 lassign [row 0.5 $y nsub vdd 0 $p2 {ps nd} {ps}] y xp2
-rect nwell 0.3 [expr $yp2-0.2] [expr $xp2+0.2] [expr $y-0.2]
+rect nwell 0 [expr $yp2-0.2] [expr $xp2+1.0] [expr $y-0.2]
 set y [expr {$y + 1.5}]
 lassign [row [right $p5] $y nsub "" 0 $p5 {si so vss} {in out}] y
 set ytop $y

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-# generated doc/ec_blh_gm.png (and one PNG a drawn cell): python3 scripts/plot_layout.py build/layout/ec_blh_gm.gds doc/ec_blh_gm.png
+# one PNG a drawn cell, from its GDS (make layout first):
+#   python3 scripts/plot_layout.py build/layout/ec_blh_gm.gds doc/ec_blh_gm.png
+#   python3 scripts/plot_layout.py build/layout/ec_blh_buffer.gds doc/ec_blh_buffer.png --width 1400
+# (make pictures runs both)
 import argparse
 import os
 import sys
