@@ -159,9 +159,10 @@ set n1 [units BTBHBRBTBSTCBTBRBHBTB [dict create \
 # pair abba, then the common-mode pair
 set n3 [list {nfet_01v8 8 1 si xb tail} {nfet_01v8 8 1 so x tail} {nfet_01v8 8 1 so tail x} \
     {nfet_01v8 8 1 si tail xb} {nfet_01v8_lvt 8 4 cm cd ctail} {nfet_01v8_lvt 8 4 vx ctail pg}]
-# follower between its replica's two units, the park switch, the inverters
-set n4 [list {nfet_01v8_lvt 5 0.5 vx vblp vx} {nfet_01v8_lvt 2 0.5 x top out_n} \
-    {nfet_01v8_lvt 5 0.5 vx vx vblp} {nfet_01v8 2 0.15 parkh vblp out} \
+# follower first, so that no track of the row passes its drain, beside its replica's two units;
+# the park switch, the inverters
+set n4 [list {nfet_01v8_lvt 2 0.5 x top out_n} {nfet_01v8_lvt 5 0.5 vx vx vblp} \
+    {nfet_01v8_lvt 5 0.5 vx vblp vx} {nfet_01v8 2 0.15 parkh vblp out} \
     [concat $ni acq vss acqb] [concat $ni park vss parkb] [concat $ni parkb vss parkh]]
 # top's devices side by side (acq source, its switch, the clamp, the cap), the cap's diode,
 # the inverters
@@ -207,13 +208,13 @@ lassign [row [right $n1] $y psub vss 0 $n1 {ib tail ph vblp ps ctail} {ib}] y
 lassign [row [right $n3] $y psub vss 0 $n3 {xb x tail cd pg ctail} {si so cm vx}] y
 # the follower's drain faces the cap's: its unit starts under the clamp's drain
 set xp1 [right $p1]
-set xn4 [expr {$xp1 + 5.38}]
-lassign [row $xn4 $y psub vss 1 $n4 {top vx vblp out_n out acqb parkb parkh} \
+set xn4 [expr {$xp1 + 7.26}]
+lassign [row $xn4 $y psub vss 1 $n4 {vx vblp out_n out acqb parkb parkh top} \
     {vx x parkh acq park parkb}] y
 set nwell_bottom [expr {$y + 0.2}]
 set y [expr {$y + 1.0}]
 set yp1 $y
-lassign [row $xp1 $y nsub vdd 0 $p1 {top ta tc pq acqb parkb parkh} \
+lassign [row $xp1 $y nsub vdd 0 $p1 {ta tc pq acqb parkb parkh top} \
     {ph acqb out pq acq park parkb}] y
 rect nwell [expr $xp1-0.5] $nwell_bottom [expr $c0-0.5] [expr $y-0.2]
 set yp3 $y
@@ -229,8 +230,9 @@ set y [expr {$y + 1.5}]
 lassign [row [right $p5] $y nsub "" 0 $p5 {si so vss} {in out}] y
 set ytop $y
 
-# top: the three drains in the cap's row on one short track, and the follower's drain straight
-# up to it on second metal, crossing only the two tap strips; no column
+# top: the three drains in the cap's row on one short track next to them, and the follower's
+# drain straight up to it on second metal. no track of either row passes there, so it crosses
+# only the two tap strips; no column
 set xs {}
 foreach p $track(top) {lappend xs [lindex $p 0]}
 set ys [lsort -real -unique [lmap p $track(top) {lindex $p 1}]]
