@@ -1,8 +1,10 @@
 * out_n is the follower's output and out the node of c_l: the loop is closed outside the cell
 * (every instance ties both ports to one net), so the loop-gain bench can break it there and
 * the drawn cell holds no ideal source
-* devices split into equal units below (level shifters, pair, replica, capacitors) as drawn in
-* layout/ec_blh_buffer.tcl; sizes, currents and connections are those of the single devices
+* restated to match the layout (layout/ec_blh_buffer.tcl): level shifters, pair, replica and
+* capacitors split into equal units as drawn, the resistors named as the kit's fixed-width
+* res_high_po_0p35 that their drawn 50 um segments extract as; sizes, currents and connections
+* are those of the single devices
 .subckt ec_blh_buffer in out out_n vblp acq park ib vdd vss
 
 * control inverters
@@ -112,8 +114,8 @@ xmrt0 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 xmrt1 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrt2 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrt3 vx ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* two units of 5/0.5 (10/0.5 in all, the finger of the two-finger device), drawn either side of
-* the follower
+* two units of 5/0.5 (10/0.5 in all, the finger of the two-finger device; five units of 2/0.5
+* moved the offset from 0.62 to 1.77 mV, core buffer bench, tt), drawn beside the follower
 xmr0 vx vx vblp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmr1 vx vx vblp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmrs0 vblp ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -93,6 +93,7 @@ proc row {x0 yb tap rail flip devices sdnets gnets} {
         }
         foreach n [list $s $dr] side {-1 1} {
             set xs [expr {$xc + $side * ($l / 2.0 + 0.145)}]
+            # a rail's stubs run to the tap; a well's source to its tap and to its track
             if {$n eq $rail || ($rail eq "" && $n eq $wn)} {
                 rect metal1 [expr $xs-0.115] $yt [expr $xs+0.115] $yd
             }
@@ -136,6 +137,7 @@ set ns {nfet_01v8 1 8}
 set pr {pfet_01v8_lvt 0.42 8}
 set pl {pfet_01v8_lvt 2 4}
 set pc {pfet_01v8_lvt 4 8}
+# the generator draws 0.588 as 0.59, on the 5 nm grid (0.3 %, inside LVS's 1 %)
 set pt {pfet_01v8_lvt 0.588 20}
 set pi {pfet_01v8_lvt 1 0.35}
 set ni {nfet_01v8 0.5 0.15}
