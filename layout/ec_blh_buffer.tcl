@@ -153,42 +153,46 @@ proc units {pattern map} {
 # cap's diode Q, 3 units of the top clamp K
 set n2 [units QDNQDNKQDNQDNQKNDQNDQKNDQNDQ [dict create \
     D [list $ns nd vss nd] N [list $ns nd vss out_n] Q [list $ns nd vss pq] K [list $ns nd vss tc]]]
-# 1 uA units from ib, symmetric about the middle: 10 diodes B, tail T, pmos rails H and S,
-# the replica's sinks R, the common-mode loop's tail C
-set n1 [units BTBHBRBTBSTCBTBRBHBTB [dict create \
+# the control inverters' nmos, out of the rows round top; then 1 uA units from ib, symmetric
+# about their middle: 10 diodes B, tail T, pmos rails H and S, the replica's sinks R, the
+# common-mode loop's tail C
+set n1 [concat [list [concat $ni acq vss acqb] [concat $ni park vss parkb] \
+    [concat $ni parkb vss parkh]] [units BTBHBRBTBSTCBTBRBHBTB [dict create \
     B [list $nm ib vss ib] T [list $nm ib vss tail] H [list $nm ib vss ph] \
-    R [list $nm ib vss vblp] S [list $nm ib vss ps] C [list $nm ib vss ctail]]]
-# pair abba, then the common-mode pair
-set n3 [list {nfet_01v8 8 1 si xb tail} {nfet_01v8 8 1 so x tail} {nfet_01v8 8 1 so tail x} \
-    {nfet_01v8 8 1 si tail xb} {nfet_01v8_lvt 8 4 cm cd ctail} {nfet_01v8_lvt 8 4 vx ctail pg}]
-# follower first, so that no track of the row passes its drain, beside its replica's two units;
-# the park switch, the inverters
-set n4 [list {nfet_01v8_lvt 2 0.5 x top out_n} {nfet_01v8_lvt 5 0.5 vx vx vblp} \
-    {nfet_01v8_lvt 5 0.5 vx vblp vx} {nfet_01v8 2 0.15 parkh vblp out} \
-    [concat $ni acq vss acqb] [concat $ni park vss parkb] [concat $ni parkb vss parkh]]
-# top's devices side by side (acq source, its switch, the clamp, the cap), the cap's diode,
-# the inverters
-set p1 [list [concat $pl ph vdd ta] {pfet_01v8 0.42 0.5 acqb ta top} \
-    {pfet_01v8_lvt 0.42 0.5 out top tc} [concat $pt pq top vdd] [concat $pt pq vdd pq] \
-    [concat $pi acq vdd acqb] [concat $pi park vdd parkb] [concat $pi parkb vdd parkh]]
-# 2/4 units: diodes P, loads A and B abba about the middle, trimmed loads a and b in the
-# middle, replica's sources R
+    R [list $nm ib vss vblp] S [list $nm ib vss ps] C [list $nm ib vss ctail]]]]
+# the gain stage's nodes (x, xb, vx, si, so) carry each pulse: their units sit at the ends of
+# the rows next to the columns, to keep their tracks short
+# the common-mode pair, then the pair abba
+set n3 [list {nfet_01v8_lvt 8 4 cm cd ctail} {nfet_01v8_lvt 8 4 vx ctail pg} \
+    {nfet_01v8 8 1 si xb tail} {nfet_01v8 8 1 so x tail} {nfet_01v8 8 1 so tail x} \
+    {nfet_01v8 8 1 si tail xb}]
+# the park switch, the replica's two units and the follower beside them
+set n4 [list {nfet_01v8 2 0.15 parkh vblp out} {nfet_01v8_lvt 5 0.5 vx vblp vx} \
+    {nfet_01v8_lvt 5 0.5 vx vx vblp} {nfet_01v8_lvt 2 0.5 x out_n top}]
+# the cap's diode, then top's devices side by side (the cap, the clamp, the acq switch and its
+# source)
+set p1 [list [concat $pt pq pq vdd] [concat $pt pq vdd top] {pfet_01v8_lvt 0.42 0.5 out top tc} \
+    {pfet_01v8 0.42 0.5 acqb top ta} [concat $pl ph ta vdd]]
+# 2/4 units: diodes P and the replica's sources R, then the loads A and B abbaabba about the
+# middle of their run with the trimmed loads a and b in it
 set p3 {}
 set map [dict create P [list $pl ph vdd ph] A [list $pl ph vdd xb] B [list $pl ph vdd x] \
     a [list $pl pg vdd xb] b [list $pl pg vdd x] R [list $pl ph vdd vx]]
 set k 0
-foreach d [units PABRABPRabRPBARBAP $map] {
-    # the right half mirrored
-    if {$k >= 9} {lassign $d t w l g s dr; set d [list $t $w $l $g $dr $s]}
+foreach d [units PRPRPRPRABBAabBAAB $map] {
+    # the loads' right half mirrored
+    if {$k >= 13} {lassign $d t w l g s dr; set d [list $t $w $l $g $dr $s]}
     lappend p3 $d
     incr k
 }
-# level shifters' sources abbaabba, then the common-mode loop's load
-set p4 [concat [units IOOIIOOI [dict create I [list $pc ph vdd si] O [list $pc ph vdd so]]] \
-    [list [concat $pc cd vdd cd] [concat $pc cd vdd pg]]]
-# pmos rail of 50 nA units: 20 diodes S, the slew bank's 6 references D spread symmetrically
-set p2 [units SSDSSSSDSSSDSSDSSSDSSSSDSS [dict create \
-    S [list $pr ps vdd ps] D [list $pr ps vdd nd]]]
+# the common-mode loop's load, then the level shifters' sources abbaabba
+set p4 [concat [list [concat $pc cd vdd cd] [concat $pc cd vdd pg]] \
+    [units IOOIIOOI [dict create I [list $pc ph vdd si] O [list $pc ph vdd so]]]]
+# the control inverters' pmos; then the pmos rail of 50 nA units: 20 diodes S, the slew bank's
+# 6 references D spread symmetrically
+set p2 [concat [list [concat $pi acq vdd acqb] [concat $pi park vdd parkb] \
+    [concat $pi parkb vdd parkh]] [units SSDSSSSDSSSDSSDSSSDSSSSDSS [dict create \
+    S [list $pr ps vdd ps] D [list $pr ps vdd nd]]]]
 # level shifters, 8/4 units abbaabba, each run of units in a well on its source
 set p5 {}
 set k 0
@@ -202,56 +206,65 @@ foreach c [split ABBAABBA ""] {
 # short rows end at the columns' left; the two long rows start at the left and run under them
 set c0 [expr {max([width $n1], [width $n3], [width $p1], [width $p3], [width $p4], [width $p5]) + 2.5}]
 proc right {devices} {global c0; return [expr {$c0 - 1.5 - [width $devices]}]}
+# x of the left end of a row's device i, from the row's start
+proc at {devices i} {
+    if {$i == 0} {return 0}
+    return [expr {[width [lrange $devices 0 [expr {$i - 1}]]] + 0.8}]
+}
 
 set y 0.5
 lassign [row 0.5 $y psub vss 0 $n2 {nd out_n pq tc} {nd}] y xn2
 set yn2 $y
-lassign [row [right $n1] $y psub vss 0 $n1 {ib tail ph vblp ps ctail} {ib}] y
-lassign [row [right $n3] $y psub vss 0 $n3 {xb x tail cd pg ctail} {si so cm vx}] y
-# the follower's drain faces the cap's: its unit starts under the clamp's drain
+lassign [row [right $n1] $y psub vss 0 $n1 {acqb parkb parkh ib tail ph vblp ps ctail} \
+    {acq park parkb ib}] y
+set yn3 $y
+lassign [row [right $n3] $y psub vss 0 $n3 {cd pg ctail xb tail x} {si cm so vx}] y
+# the follower's drain (its right end) straight under the clamp's (its left end)
 set xp1 [right $p1]
-set xn4 [expr {$xp1 + 7.26}]
-lassign [row $xn4 $y psub vss 1 $n4 {vx vblp out_n out acqb parkb parkh top} \
-    {vx x parkh acq park parkb}] y
+set xf [expr {$xp1 + [at $p1 2] + 0.145}]
+set xn4 [expr {$xf - [at $n4 3] - 0.5 - 0.435}]
+lassign [row $xn4 $y psub vss 1 $n4 {out vblp out_n vx top} {parkh vx x}] y
 set nwell_bottom [expr {$y + 0.2}]
 set y [expr {$y + 1.0}]
 set yp1 $y
-lassign [row $xp1 $y nsub vdd 0 $p1 {ta tc pq acqb parkb parkh top} \
-    {ph acqb out pq acq park parkb}] y
+lassign [row $xp1 $y nsub vdd 0 $p1 {pq tc ta top} {pq out acqb ph}] y
 rect nwell [expr $xp1-0.5] $nwell_bottom [expr $c0-0.5] [expr $y-0.2]
 set yp3 $y
-lassign [row [right $p3] $y nsub vdd 0 $p3 {ph xb x vx} {ph pg}] y
+lassign [row [right $p3] $y nsub vdd 0 $p3 {vx xb ph x} {ph pg}] y
 rect nwell [expr [right $p3]-0.5] [expr $yp3-0.2] [expr $c0-0.5] [expr $y-0.2]
 set yp4 $y
-lassign [row [right $p4] $y nsub vdd 0 $p4 {si so cd pg} {ph cd}] y
+lassign [row [right $p4] $y nsub vdd 0 $p4 {si cd so pg} {ph cd}] y
 rect nwell [expr [right $p4]-0.5] [expr $yp4-0.2] [expr $c0-0.5] [expr $y-0.2]
-set yp2 $y
-lassign [row 0.5 $y nsub vdd 0 $p2 {ps nd} {ps}] y xp2
-rect nwell 0 [expr $yp2-0.2] [expr $xp2+1.0] [expr $y-0.2]
+# the level shifters in their wells next to their sources, then the long row
 set y [expr {$y + 1.5}]
-lassign [row [right $p5] $y nsub "" 0 $p5 {si so vss} {in out}] y
+lassign [row [right $p5] $y nsub "" 0 $p5 {so vss si} {in out}] y
+set y [expr {$y + 1.5}]
+set yp2 $y
+lassign [row 0.5 $y nsub vdd 0 $p2 {acqb parkb parkh ps nd} {acq park parkb ps}] y xp2
+rect nwell 0 [expr $yp2-0.2] [expr $xp2+1.0] [expr $y-0.2]
 set ytop $y
 
 # top: the three drains in the cap's row on one short track next to them, and the follower's
-# drain straight up to it on second metal. no track of either row passes there, so it crosses
-# only the two tap strips; no column
+# drain straight up to it on third metal, over the other tracks of the two rows; no column
 set xs {}
 foreach p $track(top) {lappend xs [lindex $p 0]}
 set ys [lsort -real -unique [lmap p $track(top) {lindex $p 1}]]
 lassign $ys yf yc
-set xf [lindex [lsearch -inline -index 1 -real $track(top) $yf] 0]
 rect metal2 [expr [tcl::mathfunc::min {*}$xs]-0.16] [expr $yc-0.16] \
     [expr [tcl::mathfunc::max {*}$xs]+0.16] [expr $yc+0.16]
-rect metal2 [expr $xf-0.16] [expr $yf-0.16] [expr $xf+0.16] [expr $yc+0.16]
+via 2 $xf $yf
+via 2 $xf $yc
+rect metal3 [expr $xf-0.15] $yf [expr $xf+0.15] $yc
 # ta: the acq source to its switch, in the same row
 set xs [lmap p $track(ta) {lindex $p 0}]
 set yt [lindex $track(ta) 0 1]
 rect metal2 [expr [tcl::mathfunc::min {*}$xs]-0.16] [expr $yt-0.16] \
     [expr [tcl::mathfunc::max {*}$xs]+0.16] [expr $yt+0.16]
 
-# columns on third metal: each net's tracks run to its column; the passives' nets on the right
-set nets {acq park parkb parkh acqb ib ps nd pq tc ph si so in tail ctail cd out_n vblp \
-    vx x xb cm pg out vdd vss}
+# columns on third metal: each net's tracks run to its column; the gain stage's first, the two
+# sides of each pair kept apart
+set nets {x tail xb ctail si cm so vx pg cd ph in out out_n vblp pq tc nd ps ib acqb acq park \
+    parkb parkh vdd vss}
 set k 0
 foreach n $nets {
     set cx($n) [expr {$c0 + 1.2 * $k}]
@@ -281,14 +294,17 @@ foreach n $nets {
 }
 
 # passives right of the columns, over the long sink row, each joined on fourth metal below
-# itself to its column. the further right a passive, the lower its runs
+# itself to its column. the mims' runs lie lowest, the further right a mim the lower
 set ylow [expr {$yn2 + 1.5}]
 set runs 0
-# a run: fourth metal from x, ytop (0: none) down to the next free level, then left to the column
-proc run4 {n x ytop} {
+# a run: fourth metal from x, ytop (0: none) down to level yr (default the next mims' level),
+# then left to the column
+proc run4 {n x ytop {yr ""}} {
     global cx colys ylow runs
-    set yr [expr {$ylow + 1.0 * $runs}]
-    incr runs
+    if {$yr eq ""} {
+        set yr [expr {$ylow + 1.0 * $runs}]
+        incr runs
+    }
     rect metal4 [expr $x-0.25] [expr $yr-0.25] [expr $x+0.25] [expr max($ytop, $yr+0.25)]
     rect metal4 [expr $cx($n)-0.25] [expr $yr-0.25] $x [expr $yr+0.25]
     via 3 $cx($n) $yr
@@ -367,12 +383,17 @@ set xcl [expr {$xres + 1.28 + ($nseg - 1) * $pitch + 3.0}]
 set xcpg [expr {$xcl + 2 * (24.5 / 2.0 + 0.93) + 24.5 + 3.5 + 3.0}]
 mim 11 $xcpg $ypass pg vdd
 mim 24.5 $xcl $ypass out vss
-lassign [resistors $xres $ypass] terms
+# the resistors' ends are the gain stage's nodes: the array stands at the pair's height, its
+# runs just under it, so that their columns reach no lower than the pair's row
+set yres [expr {$yn3 + 8.0}]
+lassign [resistors $xres $yres] terms
+set k 0
 foreach t $terms {
     lassign $t n xt yt
-    set yr [run4 $n $xt 0]
+    set yr [run4 $n $xt 0 [expr {$yres - 0.8 - 1.0 * $k}]]
     rect metal1 [expr $xt-0.125] [expr $yr-0.16] [expr $xt+0.125] $yt
     stack $xt $yr
+    incr k
 }
 
 # the columns themselves, and the ports
