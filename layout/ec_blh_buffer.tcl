@@ -223,14 +223,15 @@ lassign [row [right $n3] $y psub vss 0 $n3 {cd pg ctail xb tail x} {si cm so vx}
 set xp1 [right $p1]
 set xf [expr {$xp1 + [at $p1 2] + 0.145}]
 set xn4 [expr {$xf - [at $n4 3] - 0.5 - 0.435}]
-lassign [row $xn4 $y psub vss 1 $n4 {out vblp out_n vx top} {parkh vx x}] y
+lassign [row $xn4 $y psub vss 1 $n4 {out vblp out_n vx top} {vx parkh x}] y
 set nwell_bottom [expr {$y + 0.2}]
 set y [expr {$y + 1.0}]
 set yp1 $y
 lassign [row $xp1 $y nsub vdd 0 $p1 {pq tc ta top} {pq out acqb ph}] y
 rect nwell [expr $xp1-0.5] $nwell_bottom [expr $c0-0.5] [expr $y-0.2]
 set yp3 $y
-lassign [row [right $p3] $y nsub vdd 0 $p3 {vx xb ph x} {ph pg}] y
+# an empty level between x and vx
+lassign [row [right $p3] $y nsub vdd 0 $p3 {xb ph x - vx} {ph pg}] y
 rect nwell [expr [right $p3]-0.5] [expr $yp3-0.2] [expr $c0-0.5] [expr $y-0.2]
 set yp4 $y
 lassign [row [right $p4] $y nsub vdd 0 $p4 {si cd so pg} {ph cd}] y
@@ -384,13 +385,14 @@ set xcpg [expr {$xcl + 2 * (24.5 / 2.0 + 0.93) + 24.5 + 3.5 + 3.0}]
 mim 11 $xcpg $ypass pg vdd
 mim 24.5 $xcl $ypass out vss
 # the resistors' ends are the gain stage's nodes: the array stands at the pair's height, its
-# runs just under it, so that their columns reach no lower than the pair's row
-set yres [expr {$yn3 + 8.0}]
+# runs just under it (2 um apart, as they run side by side), so that their columns reach no
+# lower than the pair's row
+set yres [expr {$yn3 + 10.0}]
 lassign [resistors $xres $yres] terms
 set k 0
 foreach t $terms {
     lassign $t n xt yt
-    set yr [run4 $n $xt 0 [expr {$yres - 0.8 - 1.0 * $k}]]
+    set yr [run4 $n $xt 0 [expr {$yres - 0.8 - 2.0 * $k}]]
     rect metal1 [expr $xt-0.125] [expr $yr-0.16] [expr $xt+0.125] $yt
     stack $xt $yr
     incr k
