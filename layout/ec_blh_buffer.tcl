@@ -149,8 +149,9 @@ proc units {pattern map} {
     return $d
 }
 
-# sinks of the slew bank, common-centroid: 8 diodes D, 8 sinks on out_n N, 9 units feeding the
-# cap's diode Q, 3 units of the top clamp K
+# sinks of the slew bank in one row, common-centroid: 8 diodes D, 8 sinks on out_n N, 9 units
+# feeding the cap's diode Q, 3 units of the top clamp K. the bank's pmos side is in two rows of
+# its own: the 6 references with the ps diodes they mirror (p2), the cap beside its diode (p1)
 set n2 [units QDNQDNKQDNQDNQKNDQNDQKNDQNDQ [dict create \
     D [list $ns nd vss nd] N [list $ns nd vss out_n] Q [list $ns nd vss pq] K [list $ns nd vss tc]]]
 # the control inverters' nmos, out of the rows round top; then 1 uA units from ib, symmetric
@@ -173,8 +174,8 @@ set n4 [list {nfet_01v8 2 0.15 parkh vblp out} {nfet_01v8_lvt 5 0.5 vx vblp vx} 
 # source)
 set p1 [list [concat $pt pq pq vdd] [concat $pt pq vdd top] {pfet_01v8_lvt 0.42 0.5 out top tc} \
     {pfet_01v8 0.42 0.5 acqb top ta} [concat $pl ph ta vdd]]
-# 2/4 units: diodes P and the replica's sources R, then the loads A and B abbaabba about the
-# middle of their run with the trimmed loads a and b in it
+# 2/4 units: diodes P and the replica's sources R, then the loads A and B common-centroid,
+# abba baab, with the trimmed loads a and b in their middle
 set p3 {}
 set map [dict create P [list $pl ph vdd ph] A [list $pl ph vdd xb] B [list $pl ph vdd x] \
     a [list $pl pg vdd xb] b [list $pl pg vdd x] R [list $pl ph vdd vx]]
