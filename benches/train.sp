@@ -39,7 +39,9 @@ rvth vths vth 1k
 
 .control
 save v(comp) v(xch.sh_out) v(vdd) i(vdd) v(done) v(peak) v(base) v(vbl)
-tran 1n 89.4u
+* the step is capped at 5 ns, not at the 1 ns print step: the sources' corners are breakpoints, and
+* counts and baselines agreed within 0.01 mV over the wake and the 4 fC train (tt, extracted core)
+tran 1n 89.4u 0 5n
 wrdata train.dat v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(vbl)
 let p = -v(vdd) * i(vdd)
 meas tran power avg p from=47u to=66.8u

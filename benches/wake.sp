@@ -43,7 +43,8 @@ cfout fout vss 20f
 
 .control
 save v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(fout) v(fdiff)
-tran 1n 27.6u
+* the step is capped at 5 ns, not at the 1 ns print step (as in the train bench)
+tran 1n 27.6u 0 5n
 wrdata staircase.dat v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(fout) v(fdiff)
 .endc
 .end

@@ -31,7 +31,8 @@ rvth vths vth 1k
 
 .control
 save v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 27.6u
+* the step is capped at 5 ns, not at the 1 ns print step (as in the train bench)
+tran 1n 27.6u 0 5n
 wrdata staircase.dat v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

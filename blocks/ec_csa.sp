@@ -41,10 +41,10 @@ xm9 vdd hi out_n out_n sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=69.6 as
 * more, so its step overshoots by up to 13 % (the cr-rc filtered peak by 1.5 %)
 xm10 out ibsf vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=9.28 as=9.28 pd=65.16 ps=65.16
 
-* feedback, rf 36 kohm, cf 0.333 pf: 12 ns. against 20 kohm and 0.6 pf, rf's noise current falls
-* by 45 %, and the larger step per charge (q/cf) divides the shaper's own noise, a third of the
-* output's, by 1.8 in power (noise bench, tt, 85 C)
-xrf out in vss sky130_fd_pr__res_high_po w=0.69 l=77.1
+* feedback, rf 34.5 kohm, cf 0.333 pf: 11.5 ns. against 20 kohm and 0.6 pf, rf's noise current
+* falls by 42 %. 36 kohm (12 ns) left the extracted core at 24.98 ns of peaking at ss, 85 C,
+* since the drawn cf reads 5 % larger (pulse bench, extracted)
+xrf out in vss sky130_fd_pr__res_high_po w=0.69 l=73.88
 xcf in out sky130_fd_pr__cap_mim_m3_1 w=12.79 l=12.79
 
 * compensation

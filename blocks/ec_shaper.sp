@@ -51,8 +51,10 @@ xcc cz oa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * loop probe: 0 V, a wire except in the loop-gain bench, which injects through it
 vprobe oa ob 0
 
-* output filter, 2.2 k and 0.8 pF outside the loop: cuts the OTA's noise above the shaping band,
+* output filter, 1.76 ns outside the loop: cuts the OTA's noise above the shaping band,
 * where the loop no longer shapes it, and the 1 ns edge spike of a negative charge
-xrf ob out vss sky130_fd_pr__res_high_po w=0.69 l=3.82
-xcf out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 1.1 k and 1.6 pf, same time constant: the resistor's kt/c noise at the output halves (it was 5 %
+* of the output noise power at 85 c with 2.2 k and 0.8 pf, noise bench)
+xrf ob out vss sky130_fd_pr__res_high_po w=0.69 l=1.25
+xcf out vss sky130_fd_pr__cap_mim_m3_1 w=28.28 l=28.28
 .ends ec_shaper

@@ -141,7 +141,7 @@ set cfl 12.79
 set xcf [expr 0.3 + $cfl / 2.0 + 0.93]
 # third metal keeps 1.2 um off the bottom plate and 1.34 um off the mim
 set xin [expr $xcf + $cfl / 2.0 + 0.93 + 1.6]
-set rfl 77.1
+set rfl 73.88
 set xrfl $xin
 set xrfr [expr $xin + $rfl + 2.0]
 device res_high_po_0p69 [expr $xin + $rfl / 2.0 + 1.0] $yrf 90 l $rfl guard 0

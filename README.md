@@ -8,16 +8,16 @@ baseline. At each wake-up from power-down a successive-approximation search trim
 comparator's threshold offset, so the channel can be duty-cycled between frames.
 
 ```
-            Cf 0.6p || Rf 20k                 Csh 1.46p || Rsh 6.85k
+            Cf 0.33p || Rf 34.5k              Csh 1.46p || Rsh 6.85k
           +-----------------+                 +-------------+
-  det     |                 |     Rin 3.7k    |             |   2.2k
+  det     |                 |     Rin 6.75k   |             |   1.1k
  5 pF ----+--[ M1 + casc ]--+--o--/\/\--+-----+---[ OTA ]---+--/\/\--+-- sh_out --> comparator --> comp
- +Q in       ec_csa   csa_out  ^ cal    |  sum  ec_shaper  vbl  0.8p =      |         ^ vbl (cal) / vth
+ +Q in       ec_csa   csa_out  ^ cal    |  sum  ec_shaper  vbl  1.6p =      |         ^ vbl (cal) / vth
                                | shorts |                                   |         +- trim DAC 6 b + 1/2
                                |   Rin  +----<---- ec_blh_gm <-- ec_blh_buffer <--+
                                |              (integrator       (slew-limited follower,
                                |               vs vbl; park)     C_L 5 pF; park, acq)
-  ec_bias: constant-gm core, start-up, pd; 10 uA to each block; vbl = replica of one M1 unit
+  ec_bias: constant-gm core, start-up, pd; 10 uA to each block; vbl from the replica of M1 drawn in ec_csa
   ec_ctrl (SystemVerilog, co-simulated): wake sequencer and 6-bit SAR at 10 MHz -> park acq cal trim done
 ```
 
@@ -94,14 +94,14 @@ under `$PDK_ROOT`; `.ci/run` installs the Python packages (numpy, scipy, pytest,
 
 | cell | ports | does |
 |---|---|---|
-| ec_csa | in out ib1 ib2 ibsf vdd vss | M1 of 32 units 10/0.15 at 300 uA, nmos cascode, pmos load 100 uA, 200 uA branch into M1 alone, lvt follower inside Rf-Cf |
-| ec_shaper | inp sum out vbl cal ib vdd vss | Rin (opened from the CSA and shorted while cal is high), two-stage OTA with pmos input, Rsh-Csh feedback, 2.2 kOhm-0.8 pF output filter |
-| ec_blh_buffer | in out vblp acq park ib vdd vss | level shifters, gain stage of about 7 with a replica-referenced common mode, follower with a capped drain into C_L 5 pF: 0.008 V/us up, 0.06 V/us down (block bench, tt), cap and sink from one matched bank, the cap's node clamped near its working level; acq raises the up rate to about 0.1 V/us; park holds C_L at vblp |
+| ec_csa | in out out_n rep ib1 ib2 ibsf vdd vss | M1 of 100 units 10/0.15 at 360 uA (weak inversion), nmos cascode, pmos load of 100 uA cascoded in weak inversion, 260 uA branch into M1 alone, lvt follower with its body on its source (deep n-well), Rf 34.5 kOhm and Cf 0.333 pF; the vbl replica (10 M1 units) at rep; out_n is the follower's output, tied to out outside the cell (the loop-gain bench breaks it there); drawn (`layout/ec_csa.tcl`) |
+| ec_shaper | inp sum out vbl cal ib vdd vss | Rin 6.75 kOhm (opened from the CSA and shorted while cal is high), two-stage OTA with an lvt pmos input pair whose bodies sit on vdd, Rsh-Csh feedback, 1.1 kOhm-1.6 pF output filter |
+| ec_blh_buffer | in out out_n vblp acq park ib vdd vss | level shifters, gain stage of about 7 with a replica-referenced common mode, follower with a capped drain into C_L 5 pF: 0.008 V/us up, 0.06 V/us down (block bench, tt), cap and sink from one matched bank, the cap's node clamped near its working level; acq raises the up rate to about 0.1 V/us; park holds C_L at vblp; out_n is the follower's output, tied to out outside the cell; drawn (`layout/ec_blh_buffer.tcl`) |
 | ec_blh_gm | in ref out park ib vdd vss | cascoded integrator (1.4 pF in four MIM units, dc gain near 1500) against vbl, degenerated output stage into `sum`; park holds the integrator at its zero-current level; drawn (`layout/ec_blh_gm.tcl`) |
 | ec_comparator | inp vth vbl cal trp trn out ib vdd vss | four resistor-loaded preamplifier stages, gain stage, hysteresis while counting, pulse-width filter of about 3 ns at the output |
 | ec_trim_dac | c0..c5 cal trp trn ib vdd vss | binary current cells into the comparator's first-stage loads, a half cell steered by cal; a higher code raises the trip point |
-| ec_bias | pd ib_* vbl vblp vdd vss | constant-gm core (10 uA at tt) with start-up, eight 10 uA outputs, vbl (filtered) and vblp from a replica of one M1 unit |
-| ec_channel | in vth vbl clk pd comp trim5..trim0 done vdd vss | the top level, included by the benches, with estimated wire loads |
+| ec_bias | pd ib_* rep vbl vblp vdd vss | constant-gm core (10 uA at tt) with start-up, eight 10 uA outputs, 37.4 uA into the CSA's replica at rep, vbl (filtered) and vblp from it |
+| ec_channel | in vth vbl clk pd comp trim5..trim0 done vdd vss | the top level, included by the benches; the wiring between the blocks is not drawn, so its estimated loads stay |
 | ec_ctrl (rtl/) | clk pd comp -> park acq cal trim[5:0] done | PD, BIAS 20, ACQ 75 (acq for 50), SEARCH 6 x 8, SETTLE 35 cycles, RUN; comp through two flops; pd resets asynchronously |
 
 The logic runs inside ngspice through d_cosim, built with Verilator from `rtl/ec_ctrl_cosim.sv`,

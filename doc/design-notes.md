@@ -32,7 +32,8 @@ node sat 0.344 V below vdd, room for one device only. The rework (csa block benc
 - Phase margin at 5 pF: 66 to 81 deg over tt, ss, ss hot and ff (csa bench); the loops bench
   gives 67.1 at ss and 83.0 at ff.
 
-**Cf 0.333 pF with Rf 36 kOhm and Rin 6.75 kOhm.** Rf Cf stays 12 ns. Rf's noise current falls as
+**Cf 0.333 pF with Rf 36 kOhm and Rin 6.75 kOhm.** Rf Cf stays 12 ns (Rf is now 34.5 kOhm, for the
+extracted core's peaking time; Drawn core). Rf's noise current falls as
 1/Rf, and Rin follows Rf so that the gain, which goes as Rf/(Rin Csh), stays put: 1.00 to 1.18
 mV/fC over the three corners and temperatures (pulse bench). The CSA's step per charge rises to
 2.1 mV/fC, so it is linear within 5 % up to 91 fC at ff (175 fC at ss), and the shaped peak to
@@ -131,6 +132,49 @@ replica matched better but lifted the shift at ss from 2.9 to 4.6 mV, so they st
 from the sensitivities is 2.0 mV, but the 16 fixed-seed samples of the block bench give 3.14 mV.
 Their draws happen to line up on the pair, follower and level shifters, so the row is still
 missed (buffer bench, tt, 16 samples).
+
+## Drawn core
+
+The three core cells are drawn by short Magic Tcl scripts under `layout/` that place the kit's
+device generators and wire them by hand; `make layout` writes the GDS into `build/layout/` and
+`signoff run signoff/core.toml` extracts them (capacitance only), matches them in netgen and runs
+one row on each block alone. The channel's benches simulate the three extracted netlists.
+
+- **ec_csa** (109.9 x 160.0 um): M1 in five rows of 26 fingers, each row two dummies, ten M1 units,
+  a two-unit replica pair in the middle and ten M1 units, so M1 and its replica share a centre.
+  Cf is drawn beside the short `in` column with its bottom plate (out) facing away from the input;
+  Rf lies along the bottom edge. The follower has its own p-well in a deep n-well, with its body on
+  out_n. Extracted wiring: 88 fF on `in`, 113 fF on `hi`, 48 fF on `out`.
+- **ec_blh_buffer** (281.2 x 117.0 um): the gain stage's pair ABBA, its loads ABBA BAAB with the
+  trimmed pair in the middle, the level shifters ABBAABBA in five wells with their sources
+  interleaved, the follower beside its replica, the 28 nmos units of the slew bank in one
+  common-centroid row, C_L as four MIM units. Extracted wiring: 2.8 fF on `top`, 51 fF on out_n.
+  The schematic is restated as drawn (the level shifters as four units of 8/4, the pair as two of
+  8/1, the replica as two of 5/0.5, C_L and the common-mode loop's capacitor as four units); the
+  buffer's offset over 16 samples is then 2.23 mV rms (block bench, tt).
+- **ec_blh_gm** (as before): its two degeneration resistors moved to the kit's 0.35 um width.
+
+**Magic reads the MIM's top-plate metal over its bottom plate as wiring.** About 84 aF/um2 appears
+on top of each MIM capacitor, so the extracted Cf, Cc and C_L read about 5 % larger than drawn
+(extracted netlists of all three cells). The extracted CSA's gain is 2.5 % lower for it, and with
+Rf at 36 kOhm the peaking time at ss, 85 C reached 24.98 ns (pulse bench, extracted). Rf went to
+34.5 kOhm (11.5 ns): 23.48 ns, and enc at ss, 85 C 1473 e- (noise bench, extracted).
+
+**The drawn buffer climbs more on each pulse.** Its climb per 100 fC pulse (buffer_pulses
+deck without its device probe, at tt) is 0.124 mV drawn against 0.075 mV on the schematic: the
+capacitance on the gain stage's nodes (x, xb, vx, cm) gives about 0.025 of it, the level
+shifters' wells to the substrate on si and so (about 48 fF each, physical, and absent from the
+schematic) about 0.021, and `top` 0.010. With the extracted core the train bench at tt gives a
+baseline shift of 3.96 mV (2.49 on the schematic), count_after_burst 6 and the 10 MHz shift 20.0
+mV; baseline_shift stays within its 8 mV. Rearranging the drawing had already brought the climb
+down from 0.154 mV; further cuts need design changes (level shifters in a shared well with their
+bodies on vdd, smaller gain-stage nodes), which would also move the offset.
+
+**Simulation time with the extracted core.** The train bench at tt took 26.4 minutes with the
+extracted core, about twice the schematic's. The transient's largest step had defaulted to the
+1 ns print step; capped at 5 ns it ran the first 30 us in 176 s against 268 s, and the baseline,
+the pulses' peaks and the counts agreed within 0.01 mV (hand runs of the train deck to 30 us, tt,
+extracted core). The train, wake and wake_pulsed benches now cap the step at 5 ns.
 
 ## Noise
 
@@ -306,4 +350,28 @@ transistors and need the channel to be run there. The comparator's step follows 
 of the trim DAC's replica and of the first-stage loads, so at ss with low R and C the half-range
 falls to 13.6 mV, below the 15.7 mV budget the trim range was planned on. The shaper's gain
 rises to 1.17 mV/fC at the same crossing, since Csh is low while the transistors are slow.
-Both stand in the pending list until the channel's pulse and mc benches run there.
+The channel's pulse and mc benches have since run there (below).
+
+**The channel at the crossings of the passives.** `signoff/local/channel_crossings.toml` adds the
+two corners to the channel's configuration, outside CI; `make crossings-channel` runs pulse and
+mc there. Runs of the design with the CSA's rework and the shaper pair's bodies on vdd, before
+the last change of Rf (36 kOhm) and of the output filter, schematic with the transconductor
+extracted (`signoff sim signoff/local/channel_crossings.toml pulse --corner C`, and mc with 8
+samples):
+
+| figure | ss, low R and C | ff, high R and C |
+|---|---|---|
+| gain (mV/fC) | 1.29 to 1.42 (missed above 1.3 at 0 and 27 C) | 0.90 to 0.94 |
+| peaking (ns) | 13.1 to 15.7 | 22.5 to 26.3 (missed above 25 at 85 C) |
+| offset_cal (fC), 8 samples | 0.2 to 0.5 | -1.0 to 0.8 |
+| trim_range, 3 sigma of 8 samples | -0.55 to 0.59 | -0.57 to 0.38 |
+| trim step (mV) | 0.39 to 0.54 | 0.65 to 0.79 |
+
+The gain goes as 1/Cf with Rsh/Rin fixed, so the MIM's corner moves it whole: the low-C corner
+with slow transistors reads 35 % above the high-C one. The peaking time goes with the products
+Rf Cf and Rsh Csh, so high R with high C lengthens it, and with the fast transistors' larger bias
+at 85 C it reached 26.3 ns. Neither can be mended by sizing within the architecture: a gain set
+by a ratio of capacitors, or shaping times set by a ratio, would be a change to the architecture.
+Both stand in the pending list (crossings_channel). At ff with high R and C the trim step is
+0.8 fC at a gain of 0.9 mV/fC, so one sample's offset after calibration reads -1.0 fC, on the
+row's bound.
