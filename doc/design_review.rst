@@ -8,8 +8,8 @@ its second reading; the rows R1 to R14 are the review of the first landing ("Rev
 landing" and "Review of revision 2" in the same document). Status words: **met** (the named
 figure passes on the schematic at the named corners), **missed** (it runs and fails, and stands
 in signoff/pending with its reason), **open** (the covering part is not built yet, and stands
-in signoff/pending). Figures are from the whole run named in the README unless a row names
-another run.
+in signoff/pending). Figures are from the whole run named in the README (commit 9c39501, the
+drawn core extracted) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +34,7 @@ another run.
      - high
      - Slower up-slew, vth from the gain of the same run, quiet gap between trains
      - Rows count_tt, count, baseline_shift (train bench)
-     - met: count_tt and count 0, baseline_shift at most 3.95 mV
+     - met: count_tt and count 0, baseline_shift at most 5.47 mV (ss)
    * - A -100 fC pulse lifts the baseline over the threshold (B5)
      - high
      - Limited down-slew; a -100 fC pulse in the 4 fC train
@@ -47,7 +47,7 @@ another run.
      - met: wake 18.05 us at ss; every mc run gives a value
    * - CSA output runs out of room at ff, 85 C (A4)
      - medium
-     - Cf 0.6 pF, Rf/Rin near 5, 80 uA follower
+     - 80 uA follower sinking through a 32/2 device, Rin 6.75 kOhm; with Cf 0.333 pF the CSA is linear within 5 % to 91 fC at ff (csa block bench)
      - pulse.csa_floor_mv at every corner and temperature
      - met: room printed at every corner and temperature (pulse bench)
    * - DC current at the summing node (D1)
@@ -59,12 +59,12 @@ another run.
      - high
      - OTA at 250 uA, Rf/Rin 5, every source booked at 85 C
      - Row enc, with a lone res_high_po held against 4kTR in the same deck
-     - missed: 1713 e- at ss, 85 C (pending)
+     - met: 1473 e- at ss, 85 C, after the CSA's rework (R4)
    * - CSA phase margin against CSA speed (C5)
      - high
-     - I1 100 uA, I2 200 uA
+     - I1 100 uA, I2 260 uA, Cc 0.12 pF
      - Rows csa_phase_margin and peaking
-     - met: 69.2 deg and 24.6 ns worst
+     - met: 64.1 deg and 23.48 ns worst
    * - Model-agreement bar as wide as the figure (A5)
      - medium
      - The specification's 1.5 mV stays; 0.3 mV is the design goal
@@ -79,32 +79,32 @@ another run.
      - high
      - cal opens Rin from the CSA and shorts it during BIAS, ACQ and SEARCH; SETTLE lets the baseline settle before done
      - wake_pulsed bench; project row offset_after_pulsed_wake
-     - met: 0.2 to 0.5 fC
+     - met: 0 to 0.4 fC
    * - No row checks 4 fC pulses straight after 100 fC pulses
      - high
      - Ten 4 fC pulses from 200 ns after the last 100 fC pulse, one count a slot
      - Project row count_after_burst (train bench)
-     - missed: 7 at ss, 2 at tt, 0 at ff (pending)
+     - missed: 10 at ss, 6 at tt, 2 at ff (pending)
    * - R1: the CSA's PMOS load is one device, and M1 runs in moderate inversion (gm/I_D 18.7)
      - high
-     - Cascoded load in weak inversion, M1 of 100 units, follower with its body on its source: drawn up, not in the design yet
-     - pulse bench: m1_gm_id, load headroom at rest and at -100 fC; rows csa_phase_margin, gain
-     - open (pending: csa_cascoded_load)
+     - M1 of 100 units at 360 uA; load xm4 320/1.5 cascoded by xm5 320/0.5 in weak inversion, the cascode's gate from a 5 uA branch under 40 kOhm; follower with its body on its source in a deep n-well
+     - csa block bench (signoff/local/blocks.toml; it reads device parameters, so it runs on the schematic, as extracted devices are renumbered): m1_gm_id, m4_room_rest_mv, m5_room_rest_mv, m4_room_neg_mv, m5_room_neg_mv; rows csa_phase_margin, gain
+     - met: gm/I_D 20.0 to 24.1 (tt, ss, ss hot, ff); at a -100 fC pulse xm5 goes 49 mV into triode at ss, 0 C and the step is 12 % short, which is the budget for the swing (count 0 at ss); csa_phase_margin 64.1 deg worst
    * - R2: 3 to 8 of ten 4 fC pulses lost after the 100 fC train
      - high
      - A pmos clamp holds the cap's node near its working level, so the cap stays saturated and dumps less charge; rates unchanged
-     - Project row count_after_burst; buffer_pulses block bench (climb per pulse with the up-slew cell off)
-     - missed: shift after the train 1.9 to 4.0 mV, count_after_burst 7 at ss (pending); the climb per pulse without the up-slew cell is printed by buffer_pulses
+     - Project row count_after_burst; buffer_pulses block bench (climb per pulse with the up-slew cell off); a gated baseline holder put to a design review (G1 to G13 below)
+     - missed: shift after the train 2.9 to 5.5 mV with the drawn buffer, count_after_burst 10 at ss (pending); the review showed the gated plan would not reach 0.8 mV at ss
    * - R3a: Rin's reconnection steps the shaper up by as much as 21 mV (ss); two mc runs gave no value
      - high
      - Larger vbl replica for a smaller step; SETTLE 35 cycles with ACQ 75, so the wake stays 18.05 us; acq at 0.1 V/us, which was tried in SETTLE and taken back (design notes)
      - Rows offset_cal, trim_range (every run must give a value); project rows settled_at_done, comparator_low_at_done
-     - met without mismatch (settled_at_done 0.82 mV, comparator_low_at_done 1.5 us worst); under mismatch one sample at ss still has the comparator high at done (pending: vbl_replica)
+     - met: settled_at_done 0.53 mV and comparator_low_at_done 3.49 us worst without mismatch; the vbl replica is 10 M1 units drawn beside M1, and over the mc samples every run gave a value
    * - R3b: mean + 3 sigma of the code is 1.42 of the range at ss
      - high
      - Buffer offset cut towards its 2 mV rms budget; step and systematic offset as in the design notes
      - Row trim_range at tt, ss and ff with 16 samples
-     - met: trim_range -0.99 at ss, so no margin; the buffer stays at 3.14 mV rms against 2 mV (pending: buffer_offset)
+     - met: trim_range 0.944 at ss; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
    * - R3c: the mc post failed on the wake-time check
      - medium
      - The mc post measures offset and code and reports the wake time under mismatch (mc.t_wake_us, no row)
@@ -122,14 +122,14 @@ another run.
      - met at every corner without mismatch
    * - R4: ENC 1710 e- at ss, 85 C; the recorded analysis named the wrong sources
      - high
-     - Contributor table in the design notes; the OTA has no headroom at ff, 85 C, so the CSA's rework (Cf 0.45 pF, Rf 27 kOhm, Rin 5 kOhm, wider M1) is the lever; not in the design yet
-     - Row enc at every corner and temperature; contributor table in the design notes
-     - missed (pending)
+     - Contributor table before and after in the design notes; Cf 0.333 pF, Rf 34.5 kOhm, Rin 6.75 kOhm, M1 at 360 uA; the shaper pair's bodies on vdd keep it out of triode at ff, 85 C; the output filter at 1.1 kOhm and 1.6 pF
+     - Row enc at every corner and temperature, on the extracted core; contributor table in the design notes
+     - met: 1215 to 1473 e-, worst at ss, 85 C
    * - R5: nothing is drawn
      - high
      - Magic Tcl scripts under layout/, signoff/core.toml of kind analog
      - core.toml: DRC, LVS, one row on each drawn block; channel.toml with layout keys
-     - partly met: ec_blh_gm drawn, DRC zero, LVS match, its row met, the layout fault caught, the channel simulates it extracted; ec_csa and ec_blh_buffer open (pending: drawn_core)
+     - met: ec_csa, ec_blh_buffer and ec_blh_gm drawn, DRC zero, LVS match, each block's row met on its extracted layout (csa_phase_margin, blh_buffer_slew_up and _down, blh_gm), the layout fault caught; the channel simulates all three extracted
    * - R6: no model
      - high
      - Not built yet
@@ -152,29 +152,29 @@ another run.
      - met
    * - R10: Cf 0.45 pF with Rf 27 kOhm alone lifts the gain past 1.3 mV/fC
      - medium
-     - Rin scales with Rf; part of the CSA's rework, not in the design yet
+     - Rin scales with Rf (6.75 kOhm with Rf at 36 kOhm); Rf then went to 34.5 kOhm for the extracted peaking time
      - Rows gain (ff, 0 C), peaking (ss, 85 C), enc
-     - open
+     - met: gain 0.982 to 1.173, peaking 23.48 ns worst
    * - R11: rates alone cannot bring the shift to 0.8 mV
      - high
      - Cut the charge dumped when the cap engages; the rates stay
      - buffer_pulses block bench at tt and ss; rows count, count_after_burst
-     - missed: the dump is cut, the shift is not (as R2)
+     - missed: the dump is cut, the shift is not (as R2); the drawn buffer's parasitics raise the climb per pulse from 0.075 to 0.124 mV (design notes, Drawn core)
    * - R12: neither trim lever alone covers mean + 3 sigma
      - high
      - As R3b
      - Row trim_range
-     - met: trim_range -0.99 at ss, so no margin; the buffer stays at 3.14 mV rms against 2 mV (pending: buffer_offset)
+     - met: trim_range 0.944 at ss; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
    * - R13: a cascoded load leaves the high node no room to rise at ss
      - high
-     - Cascode in weak inversion and a follower without body effect for the room; not in the design yet
-     - pulse bench load headroom at -100 fC; row count at ss
-     - open (pending: csa_cascoded_load)
+     - Cascode in weak inversion and a follower without body effect for the room
+     - csa block bench: load headroom at -100 fC; row count at ss
+     - met: the room is budgeted (xm5 49 mV into triode at the peak at ss, 0 C, the step 12 % short) and count is 0 at every corner
    * - R14: mc is 70 % of CI
      - medium
      - Staircase steps of 250 ns in place of 1 us (27.6 us a run in place of 46.8 us); at ss on four seeds the codes were the same and the offsets 0.1 to 0.2 fC higher while the old step was still settling (design notes)
      - Whole run's time in the closing record
-     - met: the channel's whole run took 14 min 39 s on 8 cores
+     - met: the channel's whole run took 23 min 43 s on 8 cores with the drawn core extracted, after the transient's step was capped at 5 ns in the train and wake benches (design notes, Drawn core)
 
 Review of a gated baseline holder
 ---------------------------------

@@ -23,52 +23,56 @@ comparator's threshold offset, so the channel can be duty-cycled between frames.
 
 ## Results
 
-All figures are from one whole `signoff run signoff/channel.toml` of commit 5f910c5
-(2026-12-23) and one of `signoff/core.toml`. Every block is on transistors with junction areas
-and estimated wire loads, and the logic is co-simulated. The transconductor (ec_blh_gm) is drawn,
-and the channel's benches simulate its extracted netlist (capacitance only); every other block is
-simulated from its schematic. No figure comes from the model, which is not built. Corners: tt
-1.8 V 27 C; ss 1.62 V 0 C, high R and C; ff 1.98 V 85 C, low R and C; rows with temperatures run
-each corner at 0, 27 and 85 C. "Worst" is the worst value over the corners, temperatures and
-samples the row names.
+All figures are from one whole `signoff run signoff/channel.toml` of commit 9c39501
+(2026-12-23) and one `signoff run signoff/core.toml` of the same commit. The three drawn cells
+(ec_csa, ec_blh_buffer, ec_blh_gm) are simulated from their extracted layouts (capacitance only);
+the other blocks from their schematics, with junction areas, and the wiring between the blocks
+from estimated loads, since the top level is not drawn. signoff's table says "on the schematic"
+for every channel row because part of the channel is still schematic. The logic is co-simulated.
+No figure comes from the model, which is not built. Corners: tt 1.8 V 27 C; ss 1.62 V 0 C, high
+R and C; ff 1.98 V 85 C, low R and C; rows with temperatures run each corner at 0, 27 and 85 C.
+"Worst" is the worst value over the corners, temperatures and samples the row names.
 
 | row | limit | worst | where | least to greatest | status |
 |---|---|---|---|---|---|
-| gain (mV/fC) | 0.8 to 1.3 | 1.225 | ff, 0 C | 0.953 to 1.225 | met |
-| peaking (ns) | at most 25 | 24.63 | ss, 85 C | 14.9 to 24.6 | met |
-| baseline_shift, 100 fC at 5 MHz (mV) | at most 8 | 3.95 | ss | 1.89 to 3.95 | met |
-| enc (e- rms) | at most 1500 | 1713 | ss, 85 C | 1384 to 1713 | missed (pending) |
-| offset_cal (fC), 16 samples a corner | -1 to 1 | 0.8 | ff, sample 12 | -0.1 to 0.8 | met |
-| trim_range, 3 sigma of 16 samples | -1 to 1 | -0.993 | ss | -0.993 to 0.846 | met |
+| gain (mV/fC) | 0.8 to 1.3 | 1.173 | ff, 0 C | 0.982 to 1.173 | met |
+| peaking (ns) | at most 25 | 23.48 | ss, 85 C | 14.4 to 23.5 | met |
+| baseline_shift, 100 fC at 5 MHz (mV) | at most 8 | 5.47 | ss | 2.92 to 5.47 | met |
+| enc (e- rms) | at most 1500 | 1473 | ss, 85 C | 1215 to 1473 | met |
+| offset_cal (fC), 16 samples a corner | -1 to 1 | 0.4 | tt, sample 1 | -0.4 to 0.4 | met |
+| trim_range, 3 sigma of 16 samples | -1 to 1 | 0.944 | ss | -0.853 to 0.944 | met |
 | wake (us) | at most 20 | 18.05 | ss | 18.05 | met |
-| power (mW) | at most 2.2 | 1.865 | tt | 1.865 | met |
+| power (mW) | at most 2.2 | 2.027 | tt | 2.027 | met |
 | count_tt (counts) | 0 | 0 | tt | 0 | met |
 | count, every corner (counts) | 0 | 0 | tt, ss, ff | 0 | met |
-| csa_phase_margin (deg) | at least 60 | 69.2 | ss, 85 C | 69.2 to 78.3 | met |
-| shaper_phase_margin (deg) | at least 60 | 78.1 | ff, 0 C | 78.1 to 92.1 | met |
-| buffer_phase_margin (deg) | at least 45 | 91.5 | ff, 27 C | 91.5 to 95.0 | met |
-| blh_phase_margin (deg) | at least 45 | 79.7 | ss, 0 C | 79.7 to 82.7 | met |
-| bias_startup (us) | at most 2 | 0.149 | ss, 85 C | 0.116 to 0.149 | met |
+| csa_phase_margin (deg) | at least 60 | 64.1 | ss, 27 C | 64.1 to 83.9 | met |
+| shaper_phase_margin (deg) | at least 60 | 63.1 | ff, 27 C | 63.1 to 67.6 | met |
+| buffer_phase_margin (deg) | at least 45 | 86.6 | ff, 27 C | 86.6 to 93.3 | met |
+| blh_phase_margin (deg) | at least 45 | 80.0 | ss, 0 C | 80.0 to 82.9 | met |
+| bias_startup (us) | at most 2 | 0.177 | ss, 85 C | 0.140 to 0.177 | met |
 | model_agreement (mV) | at most 1.5 | | | | not built (pending) |
 | logic_bench, logic_reset | 0 | | | | not built (pending) |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | | | | not built (pending) |
-| offset_untrimmed (fC), reported | | | | -9.9 to 11.3 | |
-| baseline_shift_10mhz (mV), stretch | at most 10 | 19.3 | ss | 7.8 to 19.3 | missed |
+| offset_untrimmed (fC), reported | | | | -10.2 to 9.0 | |
+| baseline_shift_10mhz (mV), stretch | at most 10 | 25.95 | ss | 13.4 to 25.95 | missed |
 | inl (%), stretch, on the model | at most 3 | | | | not built |
-| count_after_burst (counts), own row | 0 | 7 | ss | 0 to 7 | missed (pending) |
-| offset_after_pulsed_wake (fC), own row | -1 to 1 | 0.5 | tt | 0.2 to 0.5 | met |
-| settled_at_done (mV), own row | at most 1 | 0.82 | ss | 0.17 to 0.82 | met |
-| comparator_low_at_done (us), own row | at least 0.5 | 1.50 | ss | 1.50 to 3.50 | met |
+| count_after_burst (counts), own row | 0 | 10 | ss | 2 (ff), 6 (tt), 10 (ss) | missed (pending) |
+| offset_after_pulsed_wake (fC), own row | -1 to 1 | 0.4 | tt, ss | 0 to 0.4 | met |
+| settled_at_done (mV), own row | at most 1 | 0.53 | ss | 0.23 to 0.53 | met |
+| comparator_low_at_done (us), own row | at least 0.5 | 3.49 | ss | 3.49 to 4.30 | met |
 | planted fault startup_device_open | fails bias_startup | caught | | | met |
-| core: blh_gm transconductance (uS), extracted | 120 to 230 | 133.4 | ss | 133.4 to 172.5 | met |
-| core: DRC, LVS of ec_blh_gm | zero, match | zero, match | | | met |
+| core: blh_gm transconductance (uS), extracted | 120 to 230 | 134.4 | ss | 134.4 to 171.3 | met |
+| core: csa_phase_margin at 5 pF (deg), extracted | at least 60 | 64.5 | ss | 64.5 to 79.4 | met |
+| core: buffer up slew (V/us), extracted | 0.004 to 0.02 | 0.00545 | ss | 0.00545 to 0.0102 | met |
+| core: buffer down slew (V/us), extracted | 0.03 to 0.12 | 0.058 | ss | 0.058 to 0.077 | met |
+| core: DRC, LVS of ec_csa, ec_blh_buffer, ec_blh_gm | zero, match | zero, match | | | met |
 | core: planted fault gm_pair_drain_crossed | fails LVS | caught | | | met |
 
-The channel's whole run took 14 min 39 s on 8 cores. It ended SIGNOFF FAIL only because five
-rows of the pending list had been met and the list still named them; with those rows removed,
-every failure stands in the pending list, which gives the reasons. In the mc runs the wake time
-under mismatch (mc.t_wake_us, no row) is 18.05 us wherever the baseline settled before the
-calibration pulse; at ss it did not in two of 16 samples, where Rin's reconnection step is largest.
+The channel's whole run took 23 min 43 s on 8 cores and ended SIGNOFF OPEN: every failure stands
+in the pending list, which gives the reasons. The core's ended SIGNOFF PASS. Outside CI, the
+channel's pulse and mc benches were run where the passives cross the transistors' corner (design
+notes, Crossings of the ranges): the gain reaches 1.42 mV/fC at ss with low R and C and the
+peaking time 26.3 ns at ff with high R and C, both in the pending list.
 
 ## Use
 
@@ -82,7 +86,10 @@ crossings` at the crossings of the ranges (slow and hot, fast and hot at 1.62 V,
 at their opposite corner to the transistors), from `signoff/local/blocks.toml`, which CI does not run. `make
 layout` draws each cell under `layout/` into `build/layout/`; `make pex` extracts the drawn core
 (`signoff/core.toml`), matches it against the schematics and runs the channel's pulse bench.
-`make model` and `make datasheet` are not built yet and say so.
+`make crossings-channel` runs the channel's pulse and mc benches at the crossings of the
+passives against the transistors (`signoff/local/channel_crossings.toml`), and `make pictures`
+draws the PNGs of the drawn cells in `doc/`. `make model` and `make datasheet` are not built yet
+and say so.
 
 The project needs `signoff`, the sign-off command that judges every row of the specification
 (`signoff help`). Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that

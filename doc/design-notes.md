@@ -37,7 +37,8 @@ extracted core's peaking time; Drawn core). Rf's noise current falls as
 1/Rf, and Rin follows Rf so that the gain, which goes as Rf/(Rin Csh), stays put: 1.00 to 1.18
 mV/fC over the three corners and temperatures (pulse bench). The CSA's step per charge rises to
 2.1 mV/fC, so it is linear within 5 % up to 91 fC at ff (175 fC at ss), and the shaped peak to
-143 fC at ff; pulse.csa_floor_mv keeps 159 to 216 mV of room beyond the 100 fC step. With Cf
+143 fC at ff; pulse.csa_floor_mv keeps 163 to 213 mV of room beyond the 100 fC step (whole run of
+commit 9c39501, extracted core). With Cf
 smaller the CSA rises more slowly, and the peaking time at ss, 85 C reached 24.94 ns; Cc went from
 0.15 to 0.12 pF and M1's current from 300 to 360 uA, which brought it to 24.40 ns.
 
