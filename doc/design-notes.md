@@ -265,7 +265,10 @@ CSA's loop to keep its phase margin at 5 pF, and a 100 fC pulse then reaches the
 10 fC one (estimate from Q times the switch's resistance against Q/Cf times Rf Cf; not
 simulated). The step is the CSA's output against vbl (4.5 mV rms over 8 seeds at tt, counting
 channel's operating point) times Rsh/Rin; a smaller spread, from a larger vbl replica and longer
-CSA mirrors, is the next attempt.
+CSA mirrors, is the next attempt. That has since been done: the replica is 10 M1 units drawn
+beside M1, the CSA's mirrors are cascoded, and over the whole run's 48 mc samples (commit 9c39501,
+extracted core) every search gave a value, with the shaper within 0.53 mV of its final value and
+the comparator low for 3.49 us or more at done without mismatch.
 
 ## Wake-up and calibration
 
