@@ -43,8 +43,10 @@ cfout fout vss 20f
 
 .control
 save v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(fout) v(fdiff)
-* the step is capped at 5 ns, not at the 1 ns print step (as in the train bench)
-tran 1n 27.6u 0 5n
+* the step is capped at 10 ns, not at the 1 ns print step: on one mc sample at ss (extracted core) the
+* code, the offset and the step matched the 5 ns cap, the baselines within 2 uV, in three quarters
+* of the time; a 20 ns cap moved the offset by one step of the staircase
+tran 1n 27.6u 0 10n
 wrdata staircase.dat v(comp) v(xch.sh_out) v(done) v(peak) v(base) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(fout) v(fdiff)
 .endc
 .end

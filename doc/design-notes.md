@@ -175,7 +175,11 @@ bodies on vdd, smaller gain-stage nodes), which would also move the offset.
 extracted core, about twice the schematic's. The transient's largest step had defaulted to the
 1 ns print step; capped at 5 ns it ran the first 30 us in 176 s against 268 s, and the baseline,
 the pulses' peaks and the counts agreed within 0.01 mV (hand runs of the train deck to 30 us, tt,
-extracted core). The train, wake and wake_pulsed benches now cap the step at 5 ns.
+extracted core). The train and wake_pulsed benches now cap the step at 5 ns, and the wake deck
+(wake and mc) at 10 ns: on one mc sample at ss the code, the offset and the trim step were the
+same as with 5 ns and the baselines within 2 uV, while a 20 ns cap moved the offset by 0.1 fC
+(hand runs of the mc deck, extracted core). The pulse bench keeps its 0.5 ns step: capped at 5 ns
+its 4 fC peaking time at ss, 85 C moved from 23.48 to 22.02 ns.
 
 ## Noise
 
