@@ -68,7 +68,10 @@ R and C; ff 1.98 V 85 C, low R and C; rows with temperatures run each corner at 
 | core: DRC, LVS of ec_csa, ec_blh_buffer, ec_blh_gm | zero, match | zero, match | | | met |
 | core: planted fault gm_pair_drain_crossed | fails LVS | caught | | | met |
 
-The channel's whole run took 23 min 43 s on 8 cores and ended SIGNOFF OPEN: every failure stands
+The last CI run (commit ef68882, whose wake deck caps the transient step at 10 ns in place of 5 ns)
+gave the same figures except offset_cal, -0.4 to 0.7 fC (ff, sample 14), and settled_at_done,
+0.52 mV; it took 36 min 39 s on 8 cores, against the 30 minutes aimed at, on a host that ran the
+same benches 40 % slower than in the whole run above. The channel's whole run took 23 min 43 s on 8 cores and ended SIGNOFF OPEN: every failure stands
 in the pending list, which gives the reasons. The core's ended SIGNOFF PASS. Outside CI, the
 channel's pulse and mc benches were run where the passives cross the transistors' corner (design
 notes, Crossings of the ranges): the gain reaches 1.42 mV/fC at ss with low R and C and the
