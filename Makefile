@@ -6,10 +6,11 @@ CHANNEL := signoff/channel.toml
 CORE := signoff/core.toml
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+EXTRACTED := $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/*.tcl))
 
 include rtl/Makefile.inc
 
-.PHONY: all sim wake mc blocks comparator crossings crossings-channel cosim-check pytest test layout pictures pex model datasheet clean
+.PHONY: all sim wake mc blocks comparator crossings crossings-channel cosim-check pytest test layout extracted pictures pex model datasheet clean
 
 all: cosim
 
@@ -50,7 +51,7 @@ cosim-check: cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: cosim layout pytest
+test: cosim layout extracted pytest
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -73,13 +74,25 @@ pictures: $(patsubst build/layout/%.gds,doc/%.png,$(LAYOUTS))
 doc/%.png: build/layout/%.gds
 	$(PYTHON) scripts/plot_layout.py $< $@ $(if $(filter ec_blh_buffer,$*),--width 1400)
 
-# extraction and netgen's match of the drawn core, then the channel's pulse bench
-pex: layout cosim
-	$(SIGNOFF) extract $(CORE)
+# Magic's extraction and netgen's match of each drawn cell, with parallel fingers merged for
+# the channel's benches
+extracted: $(EXTRACTED)
+
+build/pex/%.spice: build/layout/%.gds scripts/merge_fingers.py
+	$(SIGNOFF) extract $(CORE) $*
+	mkdir -p build/pex
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+
+# the drawn core extracted, then the channel's pulse bench on it
+pex: extracted cosim
 	$(SIGNOFF) sim $(CHANNEL) pulse --corner $(CORNER) -j 2
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# every figure of the last whole run (make test, or signoff run on each configuration)
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,2 @@
+include = "tests/cases/datasheet/limits.toml"
+name = "case"
