@@ -10,7 +10,7 @@ EXTRACTED := $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/*.tcl))
 
 include rtl/Makefile.inc
 
-.PHONY: all sim wake mc blocks comparator crossings crossings-channel cosim-check pytest test layout extracted pictures pex model datasheet clean
+.PHONY: all sim wake mc blocks comparator crossings crossings-channel cosim-check pytest test layout extracted pictures curves pex model datasheet clean
 
 all: cosim
 
@@ -89,6 +89,10 @@ pex: extracted cosim
 
 model:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# the datasheet's curves, from the waveforms of the last whole run
+curves:
+	$(PYTHON) scripts/plot_curves.py build/signoff/channel/spec doc
 
 # every figure of the last whole run (make test, or signoff run on each configuration)
 datasheet:
