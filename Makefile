@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 include rtl/Makefile.inc
 
-.PHONY: all sim wake mc blocks comparator crossings crossings-channel cosim-check pytest test layout pictures pex model datasheet clean
+.PHONY: all sim wake mc blocks comparator crossings crossings-channel cosim-check flow pytest test layout pictures pex model datasheet clean
 
 all: cosim
 
@@ -46,6 +46,10 @@ crossings-channel: cosim layout
 
 cosim-check: cosim
 	ngspice -b benches/blocks/ctrl_cosim.sp | grep -E "^(t_done_us|trim_final|cosim_ok) "
+
+# the logic through the stock OpenROAD flow, routed, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
