@@ -334,6 +334,22 @@ output filter, sh_out dropped out of the deck's `save` list, and the operating-p
 reads it failed at every corner (whole `signoff run`, before the buffer's mismatch fix). Fix:
 sh_out saved again.
 
+**A train run past its time-out.** CI on commit 761c9e0 ended SIGNOFF FAIL on the channel after
+36 min, while the same commit's CI run here ended SIGNOFF OPEN; the part of CI's output that was
+kept does not name the failed item. A clean clone's `.ci/run` of that commit, repeated here on a
+busier host, took 50 min 47 s and ended OPEN, with each train run at 25 min against its 30-minute
+time-out, so a time-out on a slower host is the likely cause. Cause of the slowness: Magic writes
+every gate stripe of the drawn cells as its own transistor, so the extracted ec_csa held 306
+devices against the schematic's 37, and the channel 570 in all against 187. Fix: `make extracted`
+merges parallel fingers of the same width and length into one multi-finger device each, as the
+schematic writes them (`scripts/merge_fingers.py`), and channel.toml signs off on those netlists;
+every capacitor and net stays as Magic wrote it. On the train bench at tt the merged netlists gave
+the same figures (baseline shift 3.7737 against 3.7738 mV, 6 counts after the burst, power 2.0271
+mW) in 6 min 46 s of CPU against about 25 min of wall time in CI (`signoff sim
+signoff/channel.toml train --corner tt`), and the pulse bench's gain and peaking at tt, 27 C
+agreed within 0.0001 mV/fC and 0.001 ns. The mismatch samples draw differently, since the number
+of device instances changed. The pulse and mc benches' time-outs were raised to 20 minutes.
+
 ## Crossings of the ranges
 
 Each block's own bench was run once outside CI at the slow corner (ss, 1.62 V, 0 C, high R and C)
