@@ -345,7 +345,7 @@ merges parallel fingers of the same width and length into one multi-finger devic
 schematic writes them (`scripts/merge_fingers.py`), and channel.toml signs off on those netlists;
 every capacitor and net stays as Magic wrote it. On the train bench at tt the merged netlists gave
 the same figures (baseline shift 3.7737 against 3.7738 mV, 6 counts after the burst, power 2.0271
-mW) in 6 min 46 s of CPU against about 25 min of wall time in CI (`signoff sim
+mW) in 10 min 11 s against 25 min, both on the same busy host (`signoff sim
 signoff/channel.toml train --corner tt`), and the pulse bench's gain and peaking at tt, 27 C
 agreed within 0.0001 mV/fC and 0.001 ns. The mismatch samples draw differently, since the number
 of device instances changed. The pulse and mc benches' time-outs were raised to 20 minutes.
