@@ -1,6 +1,6 @@
 channel pulse response: gain, peaking time and the csa's room at 100 fC
 .include blocks/ec_channel.sp
-xch in vth vbl clk pd comp trim5 trim4 trim3 trim2 trim1 trim0 done vdd vss ec_channel
+xch in vth vbl clk pd comp trim5 trim4 trim3 trim2 trim1 trim0 done frame vdd vss ec_channel
 vss vss 0 0
 vdd vdd 0 {vdd}
 
@@ -13,6 +13,8 @@ vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clks clk 100
 vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rpd pds pd 100
+* frame unused, held low
+rframe frame vss 100
 * threshold 2 mV over vbl: this bench counts nothing
 bvth vths 0 v = v(vbl) + 2m
 rvth vths vth 1k

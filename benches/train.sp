@@ -1,6 +1,6 @@
 channel counting 4 fC and 100 fC trains after a real wake-up
 .include blocks/ec_channel.sp
-xch in vth vbl clk pd comp trim5 trim4 trim3 trim2 trim1 trim0 done vdd vss ec_channel
+xch in vth vbl clk pd comp trim5 trim4 trim3 trim2 trim1 trim0 done frame vdd vss ec_channel
 vss vss 0 0
 vdd vdd 0 {vdd}
 
@@ -28,6 +28,8 @@ vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clks clk 100
 vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rpd pds pd 100
+* frame unused, held low
+rframe frame vss 100
 
 * threshold generator: vth = vbl + 2 fC x gain, the gain from the calibration pulse
 bbase 0 base i = time < 19.99u ? 1m * (v(xch.sh_out) - v(base)) : 0

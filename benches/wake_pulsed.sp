@@ -1,6 +1,6 @@
 wake-up under 100 fC pulses at 5 MHz, search, then a threshold staircase
 .include blocks/ec_channel.sp
-xch in vth vbl clk pd comp trim5 trim4 trim3 trim2 trim1 trim0 done vdd vss ec_channel
+xch in vth vbl clk pd comp trim5 trim4 trim3 trim2 trim1 trim0 done frame vdd vss ec_channel
 vss vss 0 0
 vdd vdd 0 {vdd}
 
@@ -9,6 +9,8 @@ vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rpd pds pd 100
 vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clks clk 100
+* frame unused, held low
+rframe frame vss 100
 
 * detector 5 pF; 100 fC pulses at 5 MHz from pd release until 19.7 us, so the search runs
 * under the detector's pulses; 10 fC at 20 us for the threshold generator

@@ -1,6 +1,6 @@
 # logic co-simulation library for d_cosim
 COSIM_DIR     := build/cosim
-COSIM_SOURCES := rtl/ec_ctrl_cosim.sv rtl/ec_ctrl.sv
+COSIM_SOURCES := rtl/ec_ctrl_cosim.sv rtl/ec_ctrl.sv rtl/ec_counter.sv
 COSIM_LIBRARY := $(COSIM_DIR)/ec_ctrl_cosim.so
 COSIM_FLAGS   := --build-jobs 2 --top-module ec_ctrl_cosim -Wall
 

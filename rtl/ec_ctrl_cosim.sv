@@ -1,8 +1,8 @@
 // d_cosim lists a vector's bits most significant first:
-// inputs [comp pd clk], outputs [done cal acq park trim5 .. trim0].
+// inputs [frame comp pd clk], outputs [count15 .. count0 done cal acq park trim5 .. trim0].
 module ec_ctrl_cosim (
-  input  logic [2:0] din,
-  output logic [9:0] dout
+  input  logic [3:0]  din,
+  output logic [25:0] dout
 );
 
   ec_ctrl control (
@@ -14,6 +14,14 @@ module ec_ctrl_cosim (
     .acq  (dout[7]),
     .cal  (dout[8]),
     .done (dout[9])
+  );
+
+  ec_counter counter (
+    .comp  (din[2]),
+    .clk   (din[0]),
+    .pd    (din[1]),
+    .frame (din[3]),
+    .count (dout[25:10])
   );
 
 endmodule

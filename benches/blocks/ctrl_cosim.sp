@@ -2,11 +2,12 @@ ec_ctrl co-simulation through d_cosim and verilator
 .param vdd=1.8
 .param trip=37.4
 
-* clock, power-down and threshold reference
+* clock, power-down, frame held low and threshold reference
 vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclock clock_source clk 50
 vpower_down pd_source 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rpower_down pd_source pd 50
+rframe frame 0 50
 vhalf half 0 {vdd/2}
 vtrip trip_level 0 {trip}
 
@@ -24,11 +25,13 @@ rcomparator comp_source comp 50
 .model control_logic d_cosim simulation="build/cosim/ec_ctrl_cosim.so" delay=200p
 
 * logic
-* d_cosim takes a vector most significant bit first: din = {comp, pd, clk} and
-* dout = {done, cal, acq, park, trim[5:0]}.
-ainputs [comp pd clk] [comp_logic pd_logic clk_logic] logic_input
-acontrol [comp_logic pd_logic clk_logic]
-+ [done_logic cal_logic acq_logic park_logic trim5_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic]
+* d_cosim takes a vector most significant bit first: din = {frame, comp, pd, clk} and
+* dout = {count[15:0], done, cal, acq, park, trim[5:0]}; the count is left unconnected here.
+ainputs [frame comp pd clk] [frame_logic comp_logic pd_logic clk_logic] logic_input
+acontrol [frame_logic comp_logic pd_logic clk_logic]
++ [count15_logic count14_logic count13_logic count12_logic count11_logic count10_logic count9_logic count8_logic
++ count7_logic count6_logic count5_logic count4_logic count3_logic count2_logic count1_logic count0_logic
++ done_logic cal_logic acq_logic park_logic trim5_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic]
 + control_logic
 aoutputs [done_logic cal_logic acq_logic park_logic trim5_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic]
 + [done cal acq park trim5 trim4 trim3 trim2 trim1 trim0] logic_output
