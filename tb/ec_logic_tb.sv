@@ -294,9 +294,9 @@ module ec_logic_tb;
     hold_power_down($sformatf("vote %0d", number), 2);
   endtask
 
-  int  stop_edges[11]     = '{10, 40, 80, 98, 100, 106, 117, 141, 145, 160, 190};
-  int  frame_cycles[6]    = '{20, 50, 100, 200, 400, 31};
-  int  burst_sizes[6]     = '{65534, 65535, 65536, 70000, 10, 0};
+  int  stop_edges[11]  = '{10, 40, 80, 98, 100, 106, 117, 141, 145, 160, 190};
+  int  frame_cycles[6] = '{20, 50, 100, 200, 400, 31};
+  int  burst_sizes[6]  = '{65534, 65535, 65536, 70000, 10, 0};
   int  value, total, exact, neighbour, points;
   real offset, residual, first_strobe, previous_strobe;
 
