@@ -111,12 +111,14 @@ under `$PDK_ROOT`; `.ci/run` installs the Python packages (numpy, scipy, pytest,
 | ec_comparator | inp vth vbl cal trp trn out ib vdd vss | four resistor-loaded preamplifier stages, gain stage, hysteresis while counting, pulse-width filter of about 3 ns at the output |
 | ec_trim_dac | c0..c5 cal trp trn ib vdd vss | binary current cells into the comparator's first-stage loads, a half cell steered by cal; a higher code raises the trip point |
 | ec_bias | pd ib_* rep vbl vblp vdd vss | constant-gm core (10 uA at tt) with start-up, eight 10 uA outputs, 37.4 uA into the CSA's replica at rep, vbl (filtered) and vblp from it |
-| ec_channel | in vth vbl clk pd comp trim5..trim0 done vdd vss | the top level, included by the benches; the wiring between the blocks is not drawn, so its estimated loads stay |
+| ec_channel | in vth vbl clk pd comp trim5..trim0 done frame vdd vss | the top level, included by the benches; the wiring between the blocks is not drawn, so its estimated loads stay; the count is on the inner nets count15..count0 |
 | ec_ctrl (rtl/) | clk pd comp -> park acq cal trim[5:0] done | PD, BIAS 20, ACQ 75 (acq for 50), SEARCH 6 x 8, SETTLE 35 cycles, RUN; comp through two flops; pd resets asynchronously |
+| ec_counter (rtl/) | comp clk pd frame -> count[15:0] | counts comp's rising edges in a free-running Gray-coded count, synchronised into clk; frame freezes the count since the last frame, saturated at 65535 |
+| ec_logic (rtl/) | clk pd comp frame -> park acq cal trim[5:0] done count[15:0] | ec_ctrl and ec_counter, the top of the OpenROAD flow (`flow/`) |
 
 The logic runs inside ngspice through d_cosim, built with Verilator from `rtl/ec_ctrl_cosim.sv`,
-whose single input vector is {comp, pd, clk} and single output vector {done, cal, acq, park,
-trim[5:0]}. The bridges take their levels from vdd and have 200 ps delays.
+whose single input vector is {frame, comp, pd, clk} and single output vector {count[15:0], done,
+cal, acq, park, trim[5:0]}. The bridges take their levels from vdd and have 200 ps delays.
 
 Design decisions and the failures met on the way are in `doc/design-notes.md`, and every finding
 of the design reviews with the bench, row or test that covers it in `doc/design_review.rst`.
