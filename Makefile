@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 include rtl/Makefile.inc
 
-.PHONY: all sim wake mc blocks comparator crossings crossings-channel cosim-check pytest test layout pictures pex model datasheet clean
+.PHONY: all sim wake mc blocks comparator crossings crossings-channel cosim-check pytest test layout pictures pex model model-linearity model-efficiency model-wake datasheet clean
 
 all: cosim
 
@@ -78,7 +78,19 @@ pex: layout cosim
 	$(SIGNOFF) extract $(CORE)
 	$(SIGNOFF) sim $(CHANNEL) pulse --corner $(CORNER) -j 2
 
-model datasheet:
+# the behavioural model fitted at one corner (the model bench), its parameters kept for the records
+MODEL_RUN = build/signoff/model_$(CORNER)
+
+model: layout
+	$(SIGNOFF) sim $(CHANNEL) model --corner $(CORNER) --out $(MODEL_RUN) -j 1
+	mkdir -p build/model
+	cp $(MODEL_RUN)/spec/model/$(CORNER)/model.json build/model/$(CORNER).json
+
+# records on the model alone, from the parameters that make model fitted at CORNER
+model-linearity model-efficiency model-wake:
+	$(PYTHON) -m model.records $(@:model-%=%) --corner $(CORNER)
+
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
