@@ -47,7 +47,7 @@ def analog_channel():
     path = os.path.join(ROOT, "blocks", "ec_channel.sp")
     with open(path) as handle:
         lines = handle.read().splitlines()
-    body, inside = [], False
+    body, inside, dropped = [], False, False
     for line in lines:
         word = line.split()[0].lower() if line.split() else ""
         if word == ".subckt":
@@ -55,8 +55,13 @@ def analog_channel():
             continue
         if word == ".ends":
             break
+        if word.startswith("+"):
+            if inside and not dropped:
+                body.append(line)
+            continue
         # the co-simulated logic and its bridges
-        if inside and word and not word.startswith("a") and word != ".model":
+        dropped = word.startswith("a") or word == ".model"
+        if inside and word and not dropped:
             body.append(line)
     if not any(line.lower().startswith("xcsa") for line in body):
         raise RuntimeError(f"{path}: no csa instance found")

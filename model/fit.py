@@ -106,8 +106,13 @@ def slope(time, value, start, stop):
 
 def fit_slew_rates(time, source, output, plateau, below):
     """Buffer's slew rates: the climb under a large plateau, and the fall with the input well below."""
-    up_start, up_stop, _ = plateau
-    rate_up = slope(time, output, up_start + 0.3 * US, up_stop - 0.05 * US)
+    # the climb at its cap: while c_l is still less than half way up the plateau
+    up_start, up_stop, size = plateau
+    low = at(time, output, up_start)
+    inside = (time > up_start + 0.3 * US) & (time < up_stop - 0.05 * US) & (output < low + size / 2)
+    if np.count_nonzero(inside) < 5:
+        raise FitError("the buffer's output did not climb long enough under the plateau to read its up slew")
+    rate_up = float(np.polyfit(time[inside], output[inside], 1)[0])
     # the fall at its cap: from 3 mV under where it began to 10 mV over where it is heading
     down_start, down_stop, _ = below
     top = at(time, output, down_start)
