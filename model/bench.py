@@ -9,8 +9,8 @@ from measure.waveform import MeasureError, at, load
 
 from . import decks, spice
 from .chain import SHIFT_AFTER, SHIFT_BEFORE, Chain
-from .fit import (fit_buffer, fit_comparator, fit_csa, fit_shaper, output_noise,
-                  fit_transconductor, transresistance)
+from .fit import (fit_buffer, fit_comparator, fit_csa, fit_shaper, fit_transconductor, output_noise,
+                  transresistance)
 
 NS = 1e-9
 # charges of the integral nonlinearity, up to 500 fC

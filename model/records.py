@@ -1,14 +1,13 @@
 """Records too long for CI, on the model fitted by `make model`: linearity, counting efficiency
 and the offset over many wake-ups."""
 import argparse
-import math
 import os
 import sys
 import time
 
 import numpy as np
 
-from .chain import MID_SCALE, Chain
+from .chain import Chain
 
 FC = 1e-15
 NS = 1e-9
