@@ -10,7 +10,7 @@ EXTRACTED := $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/*.tcl))
 
 include rtl/Makefile.inc
 
-.PHONY: all sim wake mc blocks comparator crossings crossings-channel cosim-check flow pytest test layout extracted pictures curves pex model datasheet clean
+.PHONY: all sim wake mc blocks comparator crossings crossings-channel cosim-check flow pytest test layout extracted pictures curves pex model model-linearity model-efficiency model-wake datasheet clean
 
 all: cosim
 
@@ -91,8 +91,17 @@ build/pex/%.spice: build/layout/%.gds scripts/merge_fingers.py
 pex: extracted cosim
 	$(SIGNOFF) sim $(CHANNEL) pulse --corner $(CORNER) -j 2
 
-model:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# the behavioural model fitted at one corner (the model bench), its parameters kept for the records
+MODEL_RUN = build/signoff/model_$(CORNER)
+
+model: cosim extracted
+	$(SIGNOFF) sim $(CHANNEL) model --corner $(CORNER) --out $(MODEL_RUN) -j 1
+	mkdir -p build/model
+	cp $(MODEL_RUN)/spec/model/$(CORNER)/model.json build/model/$(CORNER).json
+
+# records on the model alone, from the parameters that make model fitted at CORNER
+model-linearity model-efficiency model-wake:
+	$(PYTHON) -m model.records $(@:model-%=%) --corner $(CORNER)
 
 # the datasheet's curves, from the waveforms of the last whole run
 curves:
