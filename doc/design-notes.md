@@ -399,3 +399,78 @@ by a ratio of capacitors, or shaping times set by a ratio, would be a change to 
 Both stand in the pending list (crossings_channel). At ff with high R and C the trim step is
 0.8 fC at a gain of 0.9 mV/fC, so one sample's offset after calibration reads -1.0 fC, on the
 row's bound.
+
+## Model
+
+The model (`model/`) has one class a block, in the circuit's terms: the CSA (step Q/Cf, decay
+Rf Cf, rise time and the output's floor), the shaper (Rsh, its time constants, the output
+filter and the swing), the baseline holder's buffer and transconductor, the comparator (trip,
+hysteresis, delay), the DAC step and the noise. The model bench fits every parameter at the
+row's corner from short decks of the blocks that include `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, so the drawn cells are their extracted netlists, then runs the 100 fC train at
+5 and 10 MHz both on the model and on the channel's analog blocks with the logic held at its RUN
+levels, started from the operating point.
+
+**The buffer needed more than its two slews.** A buffer of an up slew, a down slew and one linear
+time constant gave 83 mV of baseline shift at 10 MHz against 18.7 mV on transistors (model bench,
+tt). The buffer's gain stage is slow and overloads on every 100 fC pulse, and the cap's
+engagement lifts C_L by a fixed step (the dump of the Baseline holder notes). The fitted buffer
+has seven parameters: gain (0.80 at tt), the gain stage's lag and overload level, the linear time
+constant, both slews and the dump (0.53 mV at tt). The buffer's gain below one raises the shift
+seen at the shaper by 1/0.8.
+
+**Fit decks hold the replica node.** Without the CSA's replica diode vbl rose to vdd in the
+buffer's, transconductor's and comparator's fit decks, and with the CSA in them the comparator's
+DC sweeps took over 3 minutes. The decks hold `rep` with a source at its level in the channel's
+operating point.
+
+**Noise from the channel's own spectrum.** A fit of white, 1/f and parallel noise at the input
+came out 17 % low: below 1 MHz the output spectrum is the baseline loop's own noise, and above
+100 MHz the shaper amplifier's, which no input source reproduces. The model takes the channel's
+`.noise` output spectrum at the corner and weighs it with its own shaping.
+
+**What the fits show against the plan's budgets.** The baseline loop's crossover is 126, 97 and
+147 kHz at tt, ss and ff, below the 150 kHz the design review asked for (the loops bench gives
+126 to 129 kHz at tt); the comparator's rows that this budget protects (wake, settled_at_done,
+offset_cal) are met. The DAC step is 0.553 mV at tt, on the upper edge of the 0.50 to 0.55 mV
+planned, and the down slew 0.064 V/us, above the 0.05 V/us planned for the -100 fC pulse, which
+still costs no count. Figures from the model bench on the extracted core, `signoff sim
+signoff/channel.toml model --corner C`.
+
+**Linearity is out of reach on this architecture.** The stretch row inl reads 15.8 % at tt up to
+500 fC on the model (37.5 % to 1 pC, `make model-linearity`), and the transistors agree at 1 pC
+(428 mV against the model's 424 mV). At 500 fC the CSA's output would have to fall Q/Cf = 1.5 V
+below its rest, and the room is 0.43 V (model fit, tt), so every pulse above about 130 fC waits
+on the input until Rf makes room. A range for such charges is the second gain range that later
+work adds.
+
+**Fault that moves a model figure.** The drawn cells are simulated from their layouts, so a patch
+to their schematics moves nothing. The planted fault draws the comparator's second hysteresis
+device 1.5 um long; the fitted hysteresis rises from 0.141 to 0.269 mV at tt, over the 0.2 mV the
+design review allows it, and the row comparator_hysteresis fails while model_agreement does not
+move (0.134 mV).
+
+## Logic
+
+**Event counter.** The counter counts comp's rising edges in the comp domain in a free-running
+Gray code, which the clk domain samples through two flops; frame takes the difference from the
+last frame's reading and saturates it at 65535. Nothing is handed back to the comp domain, since
+comp runs only when pulses arrive and a clear sent there could wait for ever. One frame must hold
+fewer than 2^24 events (3.3 s at 5 MHz). In the train bench the counter read 303 against the 303
+rising comp edges counted between the two frame strobes (tt).
+
+**Logic bench.** `tb/ec_logic_tb.sv` drives ec_ctrl and ec_counter from a behavioural channel
+(`tb/ec_channel_model.sv`: offset, hysteresis, seeded noise, DAC step, Poisson pulses during and
+after calibration). It sweeps 195 offsets from -36 to +36 codes, checks every output at every
+clk edge against the state lengths of the RTL, the code against the nearest code (the neighbour
+is also taken within five noise sigmas of a midpoint), the vote and the single samples by
+inverting comp on chosen samples, power-down in every state, and the counter against the pulses
+sent, with saturation. Of 19 slips tried by hand in scratch copies of the RTL, it caught 18; the
+missed one, a single-flop synchroniser in place of two, shows no difference in an RTL
+simulation. The planted logic fault writes the majority of five as more than three votes.
+
+**Flow.** `flow/run.py` runs the stock OpenROAD flow (sky130hd) on ec_logic, routed, with the
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5 % derate in the SDC. The
+event counter's 24-bit increment became a ripple chain of half adders with ABC, 0.5 ns over the
+10 ns comp period at the slow corner after synthesis, so synthesis runs with -noabc. Both corners
+read one extraction, because the flow's extraction rules have one corner.
