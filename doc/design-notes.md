@@ -465,9 +465,9 @@ after calibration). It sweeps 195 offsets from -36 to +36 codes, checks every ou
 clk edge against the state lengths of the RTL, the code against the nearest code (the neighbour
 is also taken within five noise sigmas of a midpoint), the vote and the single samples by
 inverting comp on chosen samples, power-down in every state, and the counter against the pulses
-sent, with saturation. Of 19 slips tried by hand in scratch copies of the RTL, it caught 18; the
-missed one, a single-flop synchroniser in place of two, shows no difference in an RTL
-simulation. The planted logic fault writes the majority of five as more than three votes.
+sent, with saturation. Of 19 slips tried by hand in scratch copies of the RTL, it caught 18. A
+single-flop synchroniser in place of two cannot show in an RTL simulation, which has no
+metastability. The planted logic fault writes the majority of five as more than three votes.
 
 **Flow.** `flow/run.py` runs the stock OpenROAD flow (sky130hd) on ec_logic, routed, with the
 slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5 % derate in the SDC. The
