@@ -29,7 +29,7 @@ drawn core extracted) unless a row names another run.
      - high
      - Half-step cell steered by cal; hysteresis only while counting; majority of five on the last three decisions
      - Rows offset_cal and trim_range; comparator block bench (step, half-range)
-     - met: offset_cal -0.1 to 0.8 fC and trim_range -0.99 to 0.85 over 48 runs; the logic bench for the vote is not built (open)
+     - met: offset_cal and trim_range at every corner (README's run); the vote and the midpoint are cases of the logic bench (logic_bench met); the DAC step is 0.553 mV at tt (model fit), on the upper edge of the 0.50 to 0.55 mV planned
    * - 4 fC pulses lost after the 100 fC train (A2, B1, C2)
      - high
      - Slower up-slew, vth from the gain of the same run, quiet gap between trains
@@ -43,8 +43,8 @@ drawn core extracted) unless a row names another run.
    * - The search decides on a moving baseline (A3, B2)
      - high
      - park holds C_L and the integrator; acq adds slew current only
-     - Wake bench (real wake, staircase after done); mc runs the real sequence
-     - met: wake 18.05 us at ss; every mc run gives a value
+     - Wake bench (real wake, staircase after done); mc runs the real sequence; the model bench prints the loop's crossover
+     - met: wake 18.05 us at ss; every mc run gives a value; the crossover is 126, 97 and 147 kHz at tt, ss and ff (model fit), below the 150 kHz planned, with the rows it protects met
    * - CSA output runs out of room at ff, 85 C (A4)
      - medium
      - 80 uA follower sinking through a 32/2 device, Rin 6.75 kOhm; with Cf 0.333 pF the CSA is linear within 5 % to 91 fC at ff (csa block bench)
@@ -69,7 +69,7 @@ drawn core extracted) unless a row names another run.
      - medium
      - The specification's 1.5 mV stays; 0.3 mV is the design goal
      - Row model_agreement (model bench)
-     - open: the model is not built
+     - met: see the README's run; the model bench prints the 10 MHz agreement beside it
    * - Staircase starting at the limit reads every trip between 0 and 1 fC as -1 fC
      - high
      - The staircase starts at 0.5 fC; a trip below it reads one step lower still, so the row fails
@@ -132,19 +132,19 @@ drawn core extracted) unless a row names another run.
      - met: ec_csa, ec_blh_buffer and ec_blh_gm drawn, DRC zero, LVS match, each block's row met on its extracted layout (csa_phase_margin, blh_buffer_slew_up and _down, blh_gm), the layout fault caught; the channel simulates all three extracted
    * - R6: no model
      - high
-     - Not built yet
-     - Rows model_agreement, inl
-     - open
+     - model/ in Python, one class a block, fitted at each corner from block decks on the extracted core; the model bench runs the 100 fC train on the model and on transistors; make model and the records (linearity, efficiency, wake-ups)
+     - Rows model_agreement, inl (stretch), comparator_hysteresis; planted fault hysteresis_device_short
+     - met: model_agreement at every corner; inl missed (15.8 % at tt, stretch, out of reach on this architecture: design notes, Model); the fault is caught
    * - R7: the logic has no bench, reset test or flow
      - high
-     - Not built yet
-     - Rows logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack
-     - open
+     - Self-checking bench around a behavioural channel and a reset test in Icarus (logic bench); the stock OpenROAD flow on ec_logic (flow bench)
+     - Rows logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack; planted fault search_vote_threshold
+     - met: 0 failures, 0 unknown outputs, 0 violations, setup and hold slack positive at both corners; the fault is caught
    * - R8: the channel keeps no count
      - medium
-     - Not built yet
-     - Logic bench (counter)
-     - open
+     - ec_counter: 16 bits, clocked by comp, a Gray-coded count read and cleared by frame in the clk domain, saturating; co-simulated in every channel bench
+     - Logic bench (Poisson frames, saturation); row counter_reading (train bench)
+     - met: the counter's reading equals the comparator's edges in the train bench at every corner
    * - R9: two review tables and a second corner header
      - low
      - One table (this one) and one doc folder; block benches run by signoff sim from signoff/local/blocks.toml; scripts/run_block.py removed
