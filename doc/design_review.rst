@@ -8,7 +8,7 @@ its second reading; the rows R1 to R14 are the review of the first landing ("Rev
 landing" and "Review of revision 2" in the same document). Status words: **met** (the named
 figure passes on the schematic at the named corners), **missed** (it runs and fails, and stands
 in signoff/pending with its reason), **open** (the covering part is not built yet, and stands
-in signoff/pending). Figures are from the whole run named in the README (commit 9c39501, the
+in signoff/pending). Figures are from the CI run named in the README (commit d7e4632, the
 drawn core extracted) unless a row names another run.
 
 .. list-table::
@@ -34,7 +34,7 @@ drawn core extracted) unless a row names another run.
      - high
      - Slower up-slew, vth from the gain of the same run, quiet gap between trains
      - Rows count_tt, count, baseline_shift (train bench)
-     - met: count_tt and count 0, baseline_shift at most 5.47 mV (ss)
+     - met: count_tt and count 0, baseline_shift at most 5.65 mV (ss)
    * - A -100 fC pulse lifts the baseline over the threshold (B5)
      - high
      - Limited down-slew; a -100 fC pulse in the 4 fC train
@@ -64,7 +64,7 @@ drawn core extracted) unless a row names another run.
      - high
      - I1 100 uA, I2 260 uA, Cc 0.12 pF
      - Rows csa_phase_margin and peaking
-     - met: 64.1 deg and 23.48 ns worst
+     - met: 64.2 deg and 22.88 ns worst
    * - Model-agreement bar as wide as the figure (A5)
      - medium
      - The specification's 1.5 mV stays; 0.3 mV is the design goal
@@ -84,12 +84,12 @@ drawn core extracted) unless a row names another run.
      - high
      - Ten 4 fC pulses from 200 ns after the last 100 fC pulse, one count a slot
      - Project row count_after_burst (train bench)
-     - missed: 10 at ss, 6 at tt, 2 at ff (pending)
+     - missed: 10 at ss, 6 at tt, 4 at ff (pending)
    * - R1: the CSA's PMOS load is one device, and M1 runs in moderate inversion (gm/I_D 18.7)
      - high
      - M1 of 100 units at 360 uA; load xm4 320/1.5 cascoded by xm5 320/0.5 in weak inversion, the cascode's gate from a 5 uA branch under 40 kOhm; follower with its body on its source in a deep n-well
      - csa block bench (signoff/local/blocks.toml; it reads device parameters, so it runs on the schematic, as extracted devices are renumbered): m1_gm_id, m4_room_rest_mv, m5_room_rest_mv, m4_room_neg_mv, m5_room_neg_mv; rows csa_phase_margin, gain
-     - met: gm/I_D 20.0 to 24.1 (tt, ss, ss hot, ff); at a -100 fC pulse xm5 goes 49 mV into triode at ss, 0 C and the step is 12 % short, which is the budget for the swing (count 0 at ss); csa_phase_margin 64.1 deg worst
+     - met: gm/I_D 20.0 to 24.1 (tt, ss, ss hot, ff); at a -100 fC pulse xm5 goes 49 mV into triode at ss, 0 C and the step is 12 % short, which is the budget for the swing (count 0 at ss); csa_phase_margin 64.2 deg worst
    * - R2: 3 to 8 of ten 4 fC pulses lost after the 100 fC train
      - high
      - A pmos clamp holds the cap's node near its working level, so the cap stays saturated and dumps less charge; rates unchanged
@@ -99,12 +99,12 @@ drawn core extracted) unless a row names another run.
      - high
      - Larger vbl replica for a smaller step; SETTLE 35 cycles with ACQ 75, so the wake stays 18.05 us; acq at 0.1 V/us, which was tried in SETTLE and taken back (design notes)
      - Rows offset_cal, trim_range (every run must give a value); project rows settled_at_done, comparator_low_at_done
-     - met: settled_at_done 0.53 mV and comparator_low_at_done 3.49 us worst without mismatch; the vbl replica is 10 M1 units drawn beside M1, and over the mc samples every run gave a value
+     - met: settled_at_done 0.52 mV and comparator_low_at_done 3.49 us worst without mismatch; the vbl replica is 10 M1 units drawn beside M1, and over the mc samples every run gave a value
    * - R3b: mean + 3 sigma of the code is 1.42 of the range at ss
      - high
      - Buffer offset cut towards its 2 mV rms budget; step and systematic offset as in the design notes
      - Row trim_range at tt, ss and ff with 16 samples
-     - met: trim_range 0.944 at ss; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
+     - met: trim_range -0.951 at ss, and offset_cal -1.0 fC in one sample at ss, on the limit; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
    * - R3c: the mc post failed on the wake-time check
      - medium
      - The mc post measures offset and code and reports the wake time under mismatch (mc.t_wake_us, no row)
@@ -124,7 +124,7 @@ drawn core extracted) unless a row names another run.
      - high
      - Contributor table before and after in the design notes; Cf 0.333 pF, Rf 34.5 kOhm, Rin 6.75 kOhm, M1 at 360 uA; the shaper pair's bodies on vdd keep it out of triode at ff, 85 C; the output filter at 1.1 kOhm and 1.6 pF
      - Row enc at every corner and temperature, on the extracted core; contributor table in the design notes
-     - met: 1215 to 1473 e-, worst at ss, 85 C
+     - met: 1216 to 1473 e-, worst at ss, 85 C
    * - R5: nothing is drawn
      - high
      - Magic Tcl scripts under layout/, signoff/core.toml of kind analog
@@ -154,7 +154,7 @@ drawn core extracted) unless a row names another run.
      - medium
      - Rin scales with Rf (6.75 kOhm with Rf at 36 kOhm); Rf then went to 34.5 kOhm for the extracted peaking time
      - Rows gain (ff, 0 C), peaking (ss, 85 C), enc
-     - met: gain 0.982 to 1.173, peaking 23.48 ns worst
+     - met: gain 0.982 to 1.175, peaking 22.88 ns worst
    * - R11: rates alone cannot bring the shift to 0.8 mV
      - high
      - Cut the charge dumped when the cap engages; the rates stay
@@ -164,7 +164,7 @@ drawn core extracted) unless a row names another run.
      - high
      - As R3b
      - Row trim_range
-     - met: trim_range 0.944 at ss; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
+     - met: trim_range -0.951 at ss, and offset_cal -1.0 fC in one sample at ss, on the limit; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
    * - R13: a cascoded load leaves the high node no room to rise at ss
      - high
      - Cascode in weak inversion and a follower without body effect for the room

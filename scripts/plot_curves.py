@@ -82,7 +82,7 @@ def baseline_trains(spec, out):
     fig, axes = figure(7.0, 3.4)
     for corner in CORNERS:
         path = os.path.join(spec, "train", corner, "train.dat")
-        time, wave = load(path, ["comp", "sh_out", "done", "peak", "base", "vbl"])
+        time, wave = load(path, ["comp", "sh_out", "done", "peak", "base", "vbl", "frame"])
         keep = time >= 20 * US
         # the baseline: the shaper output 5 ns before each 5 MHz slot, where every pulse has decayed
         moments = np.arange(20.195, time[-1] / US, 0.2) * US

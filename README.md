@@ -23,59 +23,60 @@ comparator's threshold offset, so the channel can be duty-cycled between frames.
 
 ## Results
 
-All figures are from one whole `signoff run signoff/channel.toml` of commit 9c39501
-(2026-12-23) and one `signoff run signoff/core.toml` of the same commit. The three drawn cells
-(ec_csa, ec_blh_buffer, ec_blh_gm) are simulated from their extracted layouts (capacitance only);
-the other blocks from their schematics, with junction areas, and the wiring between the blocks
-from estimated loads, since the top level is not drawn. signoff's table says "on the schematic"
-for every channel row because part of the channel is still schematic. The logic is co-simulated.
-No figure comes from the model, which is not built. Corners: tt 1.8 V 27 C; ss 1.62 V 0 C, high
-R and C; ff 1.98 V 85 C, low R and C; rows with temperatures run each corner at 0, 27 and 85 C.
-"Worst" is the worst value over the corners, temperatures and samples the row names.
+All figures are from one `.ci/run` on a clean clone of commit d7e4632 (2026-12-23), which ran
+`signoff run` on signoff/channel.toml and signoff/core.toml in 16 min 48 s on 8 cores. The three
+drawn cells (ec_csa, ec_blh_buffer, ec_blh_gm) are simulated from their extracted layouts
+(capacitance only, parallel fingers merged), the other blocks from their schematics with junction
+areas, and the wiring between the blocks from estimated loads, since the top level is not drawn.
+signoff's table says "on the schematic" for every channel row because part of the channel is
+still schematic. The logic is co-simulated. Corners: tt 1.8 V 27 C; ss 1.62 V 0 C, high R and C;
+ff 1.98 V 85 C, low R and C; rows with temperatures run each corner at 0, 27 and 85 C. "Worst" is
+the worst value over the corners, temperatures and samples the row names. `doc/datasheet.md` has
+the whole table as `make datasheet` printed it, with typical values and margins.
 
-| row | limit | worst | where | least to greatest | status |
-|---|---|---|---|---|---|
-| gain (mV/fC) | 0.8 to 1.3 | 1.173 | ff, 0 C | 0.982 to 1.173 | met |
-| peaking (ns) | at most 25 | 23.48 | ss, 85 C | 14.4 to 23.5 | met |
-| baseline_shift, 100 fC at 5 MHz (mV) | at most 8 | 5.47 | ss | 2.92 to 5.47 | met |
-| enc (e- rms) | at most 1500 | 1473 | ss, 85 C | 1215 to 1473 | met |
-| offset_cal (fC), 16 samples a corner | -1 to 1 | 0.4 | tt, sample 1 | -0.4 to 0.4 | met |
-| trim_range, 3 sigma of 16 samples | -1 to 1 | 0.944 | ss | -0.853 to 0.944 | met |
-| wake (us) | at most 20 | 18.05 | ss | 18.05 | met |
-| power (mW) | at most 2.2 | 2.027 | tt | 2.027 | met |
-| count_tt (counts) | 0 | 0 | tt | 0 | met |
-| count, every corner (counts) | 0 | 0 | tt, ss, ff | 0 | met |
-| csa_phase_margin (deg) | at least 60 | 64.1 | ss, 27 C | 64.1 to 83.9 | met |
-| shaper_phase_margin (deg) | at least 60 | 63.1 | ff, 27 C | 63.1 to 67.6 | met |
-| buffer_phase_margin (deg) | at least 45 | 86.6 | ff, 27 C | 86.6 to 93.3 | met |
-| blh_phase_margin (deg) | at least 45 | 80.0 | ss, 0 C | 80.0 to 82.9 | met |
-| bias_startup (us) | at most 2 | 0.177 | ss, 85 C | 0.140 to 0.177 | met |
-| model_agreement (mV) | at most 1.5 | | | | not built (pending) |
-| logic_bench, logic_reset | 0 | | | | not built (pending) |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | | | | not built (pending) |
-| offset_untrimmed (fC), reported | | | | -10.2 to 9.0 | |
-| baseline_shift_10mhz (mV), stretch | at most 10 | 25.95 | ss | 13.4 to 25.95 | missed |
-| inl (%), stretch, on the model | at most 3 | | | | not built |
-| count_after_burst (counts), own row | 0 | 10 | ss | 2 (ff), 6 (tt), 10 (ss) | missed (pending) |
-| offset_after_pulsed_wake (fC), own row | -1 to 1 | 0.4 | tt, ss | 0 to 0.4 | met |
-| settled_at_done (mV), own row | at most 1 | 0.53 | ss | 0.23 to 0.53 | met |
-| comparator_low_at_done (us), own row | at least 0.5 | 3.49 | ss | 3.49 to 4.30 | met |
-| planted fault startup_device_open | fails bias_startup | caught | | | met |
-| core: blh_gm transconductance (uS), extracted | 120 to 230 | 134.4 | ss | 134.4 to 171.3 | met |
-| core: csa_phase_margin at 5 pF (deg), extracted | at least 60 | 64.5 | ss | 64.5 to 79.4 | met |
-| core: buffer up slew (V/us), extracted | 0.004 to 0.02 | 0.00545 | ss | 0.00545 to 0.0102 | met |
-| core: buffer down slew (V/us), extracted | 0.03 to 0.12 | 0.058 | ss | 0.058 to 0.077 | met |
-| core: DRC, LVS of ec_csa, ec_blh_buffer, ec_blh_gm | zero, match | zero, match | | | met |
-| core: planted fault gm_pair_drain_crossed | fails LVS | caught | | | met |
+| row | limit | worst | where | least to greatest | source | status |
+|---|---|---|---|---|---|---|
+| gain (mV/fC) | 0.8 to 1.3 | 1.175 | ff, 0 C | 0.982 to 1.175 | transistors | met |
+| peaking (ns) | at most 25 | 22.88 | ss, 0 C | 14.3 to 22.9 | transistors | met |
+| baseline_shift, 100 fC at 5 MHz (mV) | at most 8 | 5.65 | ss | 2.85 to 5.65 | transistors | met |
+| enc (e- rms) | at most 1500 | 1473 | ss, 85 C | 1216 to 1473 | transistors, .noise | met |
+| offset_cal (fC), 16 samples a corner | -1 to 1 | -1.0 | ss, sample 6 | -1.0 to 0.7 | transistors | met, on the limit |
+| trim_range, 3 sigma of 16 samples | -1 to 1 | -0.951 | ss | -0.951 to 0.931 | transistors | met |
+| wake (us) | at most 20 | 18.05 | ss | 18.05 | transistors | met |
+| power (mW) | at most 2.2 | 2.027 | tt | 2.027 | transistors | met |
+| count_tt, count (counts) | 0 | 0 | tt, ss, ff | 0 | transistors | met |
+| model_agreement (mV) | at most 1.5 | 0.53 | ss | 0.064 to 0.53 | model against transistors | met |
+| csa_phase_margin (deg) | at least 60 | 64.2 | ss, 27 C | 64.2 to 83.8 | transistors | met |
+| shaper_phase_margin (deg) | at least 60 | 63.1 | ff, 27 C | 63.1 to 67.6 | transistors | met |
+| buffer_phase_margin (deg) | at least 45 | 86.4 | ff, 27 C | 86.4 to 93.2 | transistors | met |
+| blh_phase_margin (deg) | at least 45 | 79.8 | ss, 0 C | 79.8 to 83.0 | transistors | met |
+| bias_startup (us) | at most 2 | 0.177 | ss, 85 C | 0.140 to 0.177 | transistors, schematic | met |
+| logic_bench (failures), logic_reset (unknown outputs) | 0 | 0 | | 0 | RTL, Icarus | met |
+| flow_violations | 0 | 0 | | 0 | routed logic | met |
+| flow_setup_slack, flow_hold_slack (ns) | at least 0 | 5.06, 0.191 | slow, fast | | routed logic, 5 % derate | met |
+| offset_untrimmed (fC), reported | | | | -10.8 to 10.0 | transistors | |
+| baseline_shift_10mhz (mV), stretch | at most 10 | 26.5 | ss | 13.2 to 26.5 | transistors | missed |
+| inl up to 500 fC (%), stretch | at most 3 | 24.3 | ss | 15.8 to 24.3 | model | missed |
+| count_after_burst (counts), own row | 0 | 10 | ss | 4 to 10 | transistors | missed (pending) |
+| offset_after_pulsed_wake (fC), own row | -1 to 1 | 0.8 | ff | 0.4 to 0.8 | transistors | met |
+| settled_at_done (mV), own row | at most 1 | 0.52 | ss | 0.24 to 0.52 | transistors | met |
+| comparator_low_at_done (us), own row | at least 0.5 | 3.49 | ss | 3.49 to 4.30 | transistors | met |
+| counter_reading (counts), own row | 0 | 0 | tt, ss, ff | 0 | transistors and logic | met |
+| comparator_hysteresis (mV), own row | at most 0.2 | 0.178 | ff | 0.123 to 0.178 | model | met |
+| planted faults: startup_device_open, search_vote_threshold, hysteresis_device_short | caught | caught | | | | met |
+| core: blh_gm (uS), extracted | 120 to 230 | 134.4 | ss | 134.4 to 171.3 | extracted layout | met |
+| core: csa_phase_margin at 5 pF (deg), extracted | at least 60 | 64.5 | ss | 64.5 to 79.4 | extracted layout | met |
+| core: buffer up slew (V/us), extracted | 0.004 to 0.02 | 0.00545 | ss | 0.00545 to 0.0102 | extracted layout | met |
+| core: buffer down slew (V/us), extracted | 0.03 to 0.12 | 0.058 | ss | 0.058 to 0.077 | extracted layout | met |
+| core: DRC, LVS of the three cells; fault gm_pair_drain_crossed | zero, match; caught | | | | | met |
 
-The last CI run (commit ef68882, whose wake deck caps the transient step at 10 ns in place of 5 ns)
-gave the same figures except offset_cal, -0.4 to 0.7 fC (ff, sample 14), and settled_at_done,
-0.52 mV; it took 36 min 39 s on 8 cores, against the 30 minutes aimed at, on a host that ran the
-same benches 40 % slower than in the whole run above. The channel's whole run took 23 min 43 s on 8 cores and ended SIGNOFF OPEN: every failure stands
-in the pending list, which gives the reasons. The core's ended SIGNOFF PASS. Outside CI, the
-channel's pulse and mc benches were run where the passives cross the transistors' corner (design
-notes, Crossings of the ranges): the gain reaches 1.42 mV/fC at ss with low R and C and the
-peaking time 26.3 ns at ff with high R and C, both in the pending list.
+The channel ended SIGNOFF OPEN: the only failure, count_after_burst, stands in the pending list
+with its reason. The core ended SIGNOFF PASS. In the same run the offset after calibration reads
+-1.0 fC in one mismatch sample at ss, on the limit, where the staircase counted one step at 1.0
+fC and none again until 1.3 fC. Outside CI, the channel's pulse and mc benches were run where the
+passives cross the transistors' corner (design notes, Crossings of the ranges): the gain reaches
+1.42 mV/fC at ss with low R and C and the peaking time 26.3 ns at ff with high R and C, both in
+the pending list.
 
 ## Use
 
@@ -88,17 +89,22 @@ threshold staircase; `make mc` runs 16 fixed-seed mismatch samples of the calibr
 crossings` at the crossings of the ranges (slow and hot, fast and hot at 1.62 V, and the passives
 at their opposite corner to the transistors), from `signoff/local/blocks.toml`, which CI does not run. `make
 layout` draws each cell under `layout/` into `build/layout/`; `make pex` extracts the drawn core
-(`signoff/core.toml`), matches it against the schematics and runs the channel's pulse bench.
+(`signoff/core.toml`), matches it against the schematics, merges parallel fingers into
+`build/pex/` and runs the channel's pulse bench on it.
 `make crossings-channel` runs the channel's pulse and mc benches at the crossings of the
 passives against the transistors (`signoff/local/channel_crossings.toml`), and `make pictures`
-draws the PNGs of the drawn cells in `doc/`. `make model` and `make datasheet` are not built yet
-and say so.
+draws the PNGs of the drawn cells in `doc/`. `make model CORNER=tt` fits the behavioural model at
+one corner and keeps its parameters in `build/model/`; `make model-linearity`, `model-efficiency`
+and `model-wake` run the records too long for CI on those parameters. `make flow` takes the logic
+through the stock OpenROAD flow. After a whole run, `make datasheet` prints every figure with its
+limit, worst corner, margin and source, and `make curves` draws the datasheet's curves into
+`doc/`.
 
 The project needs `signoff`, the sign-off command that judges every row of the specification
 (`signoff help`). Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which lists every unmet row with its figure
-and reason and every part not built yet. It also needs ngspice 45, Verilator and the SKY130 kit
-under `$PDK_ROOT`; `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib).
+and reason and every part not built yet. It also needs ngspice 45, Verilator, Icarus Verilog, Magic,
+Netgen, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`; `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib).
 
 ## Blocks
 

@@ -46,11 +46,85 @@ edges after pd falls, and done rises 17.8 us after that.
 
 ## Electrical characteristics
 
-SIGNOFF_TABLE
+The figures below are from one `.ci/run` on a clean clone of commit d7e4632 (2026-12-23), which
+ran `signoff run` on signoff/channel.toml and signoff/core.toml; the table is what `make
+datasheet` printed from that run's reports. The three drawn cells (ec_csa, ec_blh_buffer,
+ec_blh_gm) are simulated from their extracted layouts with capacitance, the other analog blocks
+from their schematics with junction areas, and the wiring between the blocks from estimated
+loads. The logic is co-simulated in every channel bench. Corners: tt 1.8 V 27 C; ss 1.62 V 0 C
+with high R and C; ff 1.98 V 85 C with low R and C. Rows with temperatures run each corner at 0,
+27 and 85 C, and offset_cal, trim_range and offset_untrimmed run 16 mismatch samples at each
+corner. "typ" is the mean at tt (27 C where the row has temperatures), "worst" the value nearest
+its limit, and "margin" its distance to that limit. Rows under the core are the drawn blocks alone
+on their extracted layouts (csa_phase_margin at 5 pF, the buffer's slews, the transconductance).
+
+## channel: OPEN, run of 2026-12-23 23:45 UTC (build/signoff/channel)
+| row | kind | limit | min | typ | max | worst | at | unit | margin | status; source |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain | row | >= 0.8, <= 1.3 | 0.9821 | 1.106 | 1.175 | 1.175 | ff temp=0 | mV/fC | 0.1253 | pass; transistors, drawn core extracted |
+| peaking | row | <= 25 | 14.25 | 17.55 | 22.88 | 22.88 | ss temp=0 | ns | 2.123 | pass; transistors, drawn core extracted |
+| baseline_shift | row | <= 8 | 2.852 | 3.774 | 5.646 | 5.646 | ss | mV | 2.354 | pass; transistors, drawn core extracted |
+| enc | row | <= 1500 | 1216 | 1294 | 1473 | 1473 | ss temp=85 | e- rms | 27.05 | pass; transistors, drawn core extracted |
+| offset_cal | row | >= -1, <= 1 | -1 | 0.2625 | 0.7 | -1 | ss sample 6 | fC | 0 | pass; transistors, drawn core extracted |
+| trim_range | row | >= -1, <= 1 | -0.9509 | -0.0377 | 0.9311 | -0.9509 | ss, 3sigma of 16 samples |  | 0.04906 | pass; transistors, drawn core extracted |
+| wake | row | <= 20 | 18.05 |  | 18.05 | 18.05 | ss | us | 1.949 | pass; transistors, drawn core extracted |
+| power | row | <= 2.2 | 2.027 | 2.027 | 2.027 | 2.027 | tt | mW | 0.1729 | pass; transistors, drawn core extracted |
+| count_tt | row | <= 0 | 0 | 0 | 0 | 0 | tt | counts | 0 | pass; transistors, drawn core extracted |
+| count | row | <= 0 | 0 | 0 | 0 | 0 | tt | counts | 0 | pass; transistors, drawn core extracted |
+| model_agreement | row | <= 1.5 | 0.06422 | 0.1419 | 0.5293 | 0.5293 | ss | mV | 0.9707 | pass; model |
+| csa_phase_margin | row | >= 60 | 64.19 | 69.66 | 83.83 | 64.19 | ss temp=27 | deg | 4.191 | pass; transistors, drawn core extracted |
+| shaper_phase_margin | row | >= 60 | 63.07 | 65.12 | 67.62 | 63.07 | ff temp=27 | deg | 3.075 | pass; transistors, drawn core extracted |
+| buffer_phase_margin | row | >= 45 | 86.4 | 91 | 93.2 | 86.4 | ff temp=27 | deg | 41.4 | pass; transistors, drawn core extracted |
+| blh_phase_margin | row | >= 45 | 79.81 | 81.24 | 82.95 | 79.81 | ss temp=0 | deg | 34.81 | pass; transistors, drawn core extracted |
+| bias_startup | row | <= 2 | 0.1404 | 0.1592 | 0.1774 | 0.1774 | ss temp=85 | us | 1.823 | pass; transistors, schematic |
+| logic_bench | row | <= 0 | 0 | 0 | 0 | 0 | tt | failures | 0 | pass; RTL, Icarus |
+| logic_reset | row | <= 0 | 0 | 0 | 0 | 0 | tt | outputs | 0 | pass; RTL, Icarus |
+| flow_violations | row | <= 0 | 0 | 0 | 0 | 0 | tt | violations | 0 | pass; routed logic, OpenROAD |
+| flow_setup_slack | row | >= 0 | 5.064 | 5.064 | 5.064 | 5.064 | tt | ns | 5.064 | pass; routed logic, OpenROAD |
+| flow_hold_slack | row | >= 0 | 0.191 | 0.191 | 0.191 | 0.191 | tt | ns | 0.191 | pass; routed logic, OpenROAD |
+| offset_untrimmed | stretch | reported | -10.77 | 0.6948 | 10 | 10 | ss sample 7 | fC |  | stretch; transistors, drawn core extracted |
+| baseline_shift_10mhz | stretch | <= 10 | 13.23 | 18.72 | 26.48 | 26.48 | ss | mV | -16.48 | stretch; transistors, drawn core extracted |
+| inl | stretch | <= 3 | 15.77 | 15.77 | 24.29 | 24.29 | ss | % | -21.29 | stretch; model |
+| count_after_burst | row | <= 0 | 4 | 6 | 10 | 10 | ss | counts | -10 | fail (pending); transistors, drawn core extracted |
+| offset_after_pulsed_wake | row | >= -1, <= 1 | 0.4 | 0.4 | 0.8 | 0.8 | ff | fC | 0.2 | pass; transistors, drawn core extracted |
+| settled_at_done | row | <= 1 | 0.2379 | 0.3762 | 0.5195 | 0.5195 | ss | mV | 0.4805 | pass; transistors, drawn core extracted |
+| counter_reading | row | <= 0 | 0 | 0 | 0 | 0 | tt | counts | 0 | pass; transistors, drawn core extracted |
+| comparator_low_at_done | row | >= 0.5 | 3.494 | 4.299 | 4.299 | 3.494 | ss | us | 2.994 | pass; transistors, drawn core extracted |
+| comparator_hysteresis | row | <= 0.2 | 0.1233 | 0.1407 | 0.1776 | 0.1776 | ff | mV | 0.02237 | pass; model |
+
+## core: PASS, run of 2026-12-23 23:45 UTC (build/signoff/core)
+| row | kind | limit | min | typ | max | worst | at | unit | margin | status; source |
+|---|---|---|---|---|---|---|---|---|---|---|
+| blh_gm | row | >= 120, <= 230 | 134.4 | 159.2 | 171.3 | 134.4 | ss | uS | 14.42 | pass; extracted layout |
+| csa_phase_margin | row | >= 60 | 64.47 | 68.12 | 79.38 | 64.47 | ss | deg | 4.468 | pass; extracted layout |
+| blh_buffer_slew_up | row | >= 0.004, <= 0.02 | 0.005451 | 0.007658 | 0.01017 | 0.005451 | ss | V/us | 0.001451 | pass; extracted layout |
+| blh_buffer_slew_down | row | >= 0.03, <= 0.12 | 0.05803 | 0.06739 | 0.07741 | 0.05803 | ss | V/us | 0.02803 | pass; extracted layout |
+
+The stretch rows gate nothing: baseline_shift_10mhz and inl are missed (Limitations). The planted
+faults (the bias start-up device open, the search's vote threshold, the comparator's hysteresis
+device too short, and a transconductor pair's drains crossed in the layout) were each caught in
+the same run.
 
 ## Noise
 
-NOISE_TABLE
+The equivalent noise charge is an estimate from `.noise` of the whole channel in the counting
+state with a 5 pF detector, since ngspice's devices are silent in transient. Shares of the output
+noise power by device, integrated from 1 kHz to 1 GHz at the shaper output against vbl
+(per-device `.noise` of the noise bench's deck, schematic, ss at 85 C, where the enc is highest,
+before the drawn core was extracted; design notes, Noise):
+
+| source | share |
+|---|---|
+| CSA input device M1 | 20 % |
+| CSA feedback resistor Rf | 12 % |
+| shaper amplifier loads | 12 % |
+| shaper amplifier input pair | 7 % |
+| shaper output filter resistor | 5 % |
+| Rin | 4 % |
+| Rsh | 4 % |
+| shaper second stage | 3 % |
+| CSA load | 2.5 % |
+| vbl filter resistor | 1.4 % |
 
 ## Curves
 
@@ -86,8 +160,28 @@ writes apart merged into multi-finger devices.
 
 ## Logic
 
-LOGIC_TEXT
+The sequencer and search (ec_ctrl) and the event counter (ec_counter) are synthesisable
+SystemVerilog under `rtl/`, held together in ec_logic. ec_counter counts comp's rising edges in a
+free-running 24-bit Gray code that the clk domain samples through two flops; a frame strobe
+latches the events since the previous strobe, saturated at 65535. A frame must hold fewer than
+2^24 events.
+
+The stock OpenROAD flow for sky130hd takes ec_logic to a routed layout of 794 standard cells
+(`make flow`, about 3.5 minutes on 2 cores). With a 5 % derate, the worst setup slack is 5.06 ns
+(the counter's increment against a 10 ns comp period, ss 100 C 1.60 V) and the worst hold slack
+0.19 ns (ff -40 C 1.95 V), with no routing, antenna, slew or capacitance violation (flow bench,
+same run).
 
 ## Limitations
 
-LIMITS_TEXT
+- Ten 4 fC pulses from 200 ns after the last pulse of a 100 fC train at 5 MHz lose 4 to 10 counts
+  (row count_after_burst, the project's own, pending): the baseline sits low after the train and
+  recovers over about 2 us. Counting within and between the specification's trains is met.
+- The baseline shift of a 100 fC train at 10 MHz is 13 to 26 mV, against the 10 mV stretch goal.
+- The peak is linear within 3 % only up to about 130 fC: above it the CSA's output runs out of
+  room (inl 15.8 % up to 500 fC at tt on the model, stretch).
+- Where the passives' corner crosses the transistors' (ss with low R and C, ff with high R and C),
+  the gain reaches 1.42 mV/fC and the peaking time 26.3 ns (schematic, design notes, Crossings).
+- The offset after calibration reaches -1.0 fC in one mismatch sample at ss, on the limit.
+- Long records on the model (`make model-linearity`, `model-efficiency`, `model-wake`) are in the
+  design notes, Model.
