@@ -19,9 +19,18 @@ iwake 0 in pulse(0 100u 1.1u 1n 1n 1p 200n)
 iwakes 0 in pulse(0 -100u 19.7u 1n 1n 1p 200n)
 ical 0 in pwl(0 0 20u 0 20.001u 10u 20.002u 0)
 * staircase from 21 us, one pulse every 250 ns: 0.5 fC, then 0.1 fC more each step up to 3.0 fC
-vtri tri 0 pulse(0 1 21u 1n 1n 1p 250n)
-bstair 0 in i = v(tri) * (0.5u + 0.1u * floor((time - 20.95u) / 250n))
-rtri tri 0 1meg
+* every corner written out, so each is a breakpoint: a behavioural source scaled by a stepped
+* amplitude put up to 1.47 fC in for 1.0 fC
+istair 0 in pwl(0 0
++ 21.000u 0 21.001u 0.5u 21.002u 0 21.250u 0 21.251u 0.6u 21.252u 0 21.500u 0 21.501u 0.7u 21.502u 0
++ 21.750u 0 21.751u 0.8u 21.752u 0 22.000u 0 22.001u 0.9u 22.002u 0 22.250u 0 22.251u 1.0u 22.252u 0
++ 22.500u 0 22.501u 1.1u 22.502u 0 22.750u 0 22.751u 1.2u 22.752u 0 23.000u 0 23.001u 1.3u 23.002u 0
++ 23.250u 0 23.251u 1.4u 23.252u 0 23.500u 0 23.501u 1.5u 23.502u 0 23.750u 0 23.751u 1.6u 23.752u 0
++ 24.000u 0 24.001u 1.7u 24.002u 0 24.250u 0 24.251u 1.8u 24.252u 0 24.500u 0 24.501u 1.9u 24.502u 0
++ 24.750u 0 24.751u 2.0u 24.752u 0 25.000u 0 25.001u 2.1u 25.002u 0 25.250u 0 25.251u 2.2u 25.252u 0
++ 25.500u 0 25.501u 2.3u 25.502u 0 25.750u 0 25.751u 2.4u 25.752u 0 26.000u 0 26.001u 2.5u 26.002u 0
++ 26.250u 0 26.251u 2.6u 26.252u 0 26.500u 0 26.501u 2.7u 26.502u 0 26.750u 0 26.751u 2.8u 26.752u 0
++ 27.000u 0 27.001u 2.9u 27.002u 0 27.250u 0 27.251u 3.0u 27.252u 0)
 
 * threshold generator: vth = vbl + 2 fC x gain, the gain from the calibration pulse
 bbase 0 base i = time < 19.99u ? 1m * (v(xch.sh_out) - v(base)) : 0

@@ -178,10 +178,13 @@ same run).
   (row count_after_burst, the project's own, pending): the baseline sits low after the train and
   recovers over about 2 us. Counting within and between the specification's trains is met.
 - The baseline shift of a 100 fC train at 10 MHz is 13 to 26 mV, against the 10 mV stretch goal.
-- The peak is linear within 3 % only up to about 130 fC: above it the CSA's output runs out of
-  room (inl 15.8 % up to 500 fC at tt on the model, stretch).
+- The peak stays on the line up to 210 fC and is 5 % short at 300 fC, where the CSA's output runs
+  out of room (inl 15.8 % up to 500 fC at tt on the model, stretch).
 - Where the passives' corner crosses the transistors' (ss with low R and C, ff with high R and C),
   the gain reaches 1.42 mV/fC and the peaking time 26.3 ns (schematic, design notes, Crossings).
-- The offset after calibration reaches -1.0 fC in one mismatch sample at ss, on the limit.
+- The offset after calibration read -1.0 fC in one mismatch sample at ss, on the limit, in the run
+  of the table. The staircase that measures it put 1.47 fC in for 1.0 fC on some steps; with the
+  staircase's triangles written out (commit after d7e4632) the same 16 samples at ss read -0.7 to
+  0.5 fC (`signoff sim signoff/channel.toml mc --corner ss --samples 16`).
 - Long records on the model (`make model-linearity`, `model-efficiency`, `model-wake`) are in the
   design notes, Model.

@@ -350,6 +350,18 @@ signoff/channel.toml train --corner tt`), and the pulse bench's gain and peaking
 agreed within 0.0001 mV/fC and 0.001 ns. The mismatch samples draw differently, since the number
 of device instances changed. The pulse and mc benches' time-outs were raised to 20 minutes.
 
+**The threshold staircase put in wrong charges.** The wake and mc decks drew their staircase from a
+behavioural current source, a unit triangle scaled by floor() of the time. Its corners were not
+breakpoints, and with the transient step capped at 10 ns some steps were integrated across the
+triangle: mc sample 6 at ss counted a step at 1.0 fC that put 1.47 fC in, missed 1.1 and 1.2 fC,
+and read an offset of -1.0 fC, on the row's limit (CI run of commit d7e4632; the steps at 0.6,
+1.6, 2.0 and 2.4 fC were also high, by up to 0.47 fC). Five of the 16 staircases at ss were not
+monotonic. Fix: one PWL source with every triangle's corners written out. The same sample then
+read -0.7 fC with the pulses within 2 % of their charge, and the 16 samples at ss -0.7 to 0.5 fC,
+every staircase monotonic (`signoff sim signoff/channel.toml mc --corner ss --samples 16`). The
+train and pulse benches use independent pulse sources, whose corners are breakpoints: their 4 fC
+pulses agreed within 0.3 % over the train.
+
 ## Crossings of the ranges
 
 Each block's own bench was run once outside CI at the slow corner (ss, 1.62 V, 0 C, high R and C)
@@ -440,9 +452,26 @@ signoff/channel.toml model --corner C`.
 **Linearity is out of reach on this architecture.** The stretch row inl reads 15.8 % at tt up to
 500 fC on the model (37.5 % to 1 pC, `make model-linearity`), and the transistors agree at 1 pC
 (428 mV against the model's 424 mV). At 500 fC the CSA's output would have to fall Q/Cf = 1.5 V
-below its rest, and the room is 0.43 V (model fit, tt), so every pulse above about 130 fC waits
-on the input until Rf makes room. A range for such charges is the second gain range that later
-work adds.
+below its rest, and the room is 0.43 V (model fit, tt): above about 150 fC the rest of the charge
+waits on the input until Rf makes room. The shaper's peak stays on the line up to 210 fC, since
+the late charge still arrives within the shaping time; it is 5 % short at 300 fC and 26 % short
+at 500 fC (`make model-linearity` on the parameters of `make model CORNER=tt`, commit 1387f81). A
+range for such charges is the second gain range that later work adds.
+
+**Records on the model.** From the parameters that `make model CORNER=tt` fitted (commit
+1387f81, extracted core). Counting efficiency for Poisson streams of 10^5 pulses each, fixed
+seed, trim code 30 (`make model-efficiency`, 321 s of CPU):
+
+| rate (MHz) | 0.5 | 1 | 2 | 5 | 10 | 20 |
+|---|---|---|---|---|---|---|
+| 4 fC | 0.981 | 0.964 | 0.932 | 0.853 | 0.738 | 0.312 |
+| 100 fC | 0.960 | 0.924 | 0.856 | 0.695 | 0.512 | 0.317 |
+
+Both fall as a paralysable dead time would, about 32 ns for 4 fC pulses and 73 ns for 100 fC
+ones, the time over threshold. Over 1,000 wake-ups with 223 uV of seeded noise at the comparator
+(`make model-wake`), the search gave code 30 in 972, 31 in 24 and 29 in 4; the offset after
+calibration has a mean of 0.045 fC and a sigma of 0.087 fC, and its worst is 0.56 fC. The wake
+record leaves out the acquisition's settling, Rin's reconnection step and mismatch.
 
 **Fault that moves a model figure.** The drawn cells are simulated from their layouts, so a patch
 to their schematics moves nothing. The planted fault draws the comparator's second hysteresis
