@@ -360,7 +360,7 @@ monotonic. Fix: one PWL source with every triangle's corners written out. The sa
 read -0.7 fC with the pulses within 2 % of their charge, and the 16 samples at ss -0.7 to 0.5 fC,
 every staircase monotonic (`signoff sim signoff/channel.toml mc --corner ss --samples 16`). The
 train and pulse benches use independent pulse sources, whose corners are breakpoints: their 4 fC
-pulses agreed within 0.3 % over the train.
+pulses agreed within 1 % over the train (tt).
 
 ## Crossings of the ranges
 
