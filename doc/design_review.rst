@@ -8,7 +8,7 @@ its second reading; the rows R1 to R14 are the review of the first landing ("Rev
 landing" and "Review of revision 2" in the same document). Status words: **met** (the named
 figure passes on the schematic at the named corners), **missed** (it runs and fails, and stands
 in signoff/pending with its reason), **open** (the covering part is not built yet, and stands
-in signoff/pending). Figures are from the CI run named in the README (commit d7e4632, the
+in signoff/pending). Figures are from the CI run named in the README (commit f9ddc1e, the
 drawn core extracted) unless a row names another run.
 
 .. list-table::
@@ -99,12 +99,12 @@ drawn core extracted) unless a row names another run.
      - high
      - Larger vbl replica for a smaller step; SETTLE 35 cycles with ACQ 75, so the wake stays 18.05 us; acq at 0.1 V/us, which was tried in SETTLE and taken back (design notes)
      - Rows offset_cal, trim_range (every run must give a value); project rows settled_at_done, comparator_low_at_done
-     - met: settled_at_done 0.52 mV and comparator_low_at_done 3.49 us worst without mismatch; the vbl replica is 10 M1 units drawn beside M1, and over the mc samples every run gave a value
+     - met: settled_at_done 0.51 mV and comparator_low_at_done 3.49 us worst without mismatch; the vbl replica is 10 M1 units drawn beside M1, and over the mc samples every run gave a value
    * - R3b: mean + 3 sigma of the code is 1.42 of the range at ss
      - high
      - Buffer offset cut towards its 2 mV rms budget; step and systematic offset as in the design notes
      - Row trim_range at tt, ss and ff with 16 samples
-     - met: trim_range -0.951 at ss, and offset_cal -1.0 fC in one sample at ss, on the limit; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
+     - met: trim_range -0.951 at ss and offset_cal -0.7 to 0.7 fC; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
    * - R3c: the mc post failed on the wake-time check
      - medium
      - The mc post measures offset and code and reports the wake time under mismatch (mc.t_wake_us, no row)
@@ -164,7 +164,7 @@ drawn core extracted) unless a row names another run.
      - high
      - As R3b
      - Row trim_range
-     - met: trim_range -0.951 at ss, and offset_cal -1.0 fC in one sample at ss, on the limit; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
+     - met: trim_range -0.951 at ss and offset_cal -0.7 to 0.7 fC; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
    * - R13: a cascoded load leaves the high node no room to rise at ss
      - high
      - Cascode in weak inversion and a follower without body effect for the room

@@ -23,8 +23,8 @@ comparator's threshold offset, so the channel can be duty-cycled between frames.
 
 ## Results
 
-All figures are from one `.ci/run` on a clean clone of commit d7e4632 (2026-12-23), which ran
-`signoff run` on signoff/channel.toml and signoff/core.toml in 16 min 48 s on 8 cores. The three
+All figures are from one `.ci/run` on a clean clone of commit f9ddc1e (2026-12-24), which ran
+`signoff run` on signoff/channel.toml and signoff/core.toml in 17 min 22 s on 8 cores. The three
 drawn cells (ec_csa, ec_blh_buffer, ec_blh_gm) are simulated from their extracted layouts
 (capacitance only, parallel fingers merged), the other blocks from their schematics with junction
 areas, and the wiring between the blocks from estimated loads, since the top level is not drawn.
@@ -40,7 +40,7 @@ the whole table as `make datasheet` printed it, with typical values and margins.
 | peaking (ns) | at most 25 | 22.88 | ss, 0 C | 14.3 to 22.9 | transistors | met |
 | baseline_shift, 100 fC at 5 MHz (mV) | at most 8 | 5.65 | ss | 2.85 to 5.65 | transistors | met |
 | enc (e- rms) | at most 1500 | 1473 | ss, 85 C | 1216 to 1473 | transistors, .noise | met |
-| offset_cal (fC), 16 samples a corner | -1 to 1 | -1.0 | ss, sample 6 | -1.0 to 0.7 | transistors | met, on the limit |
+| offset_cal (fC), 16 samples a corner | -1 to 1 | -0.7 | ss, sample 6 | -0.7 to 0.7 | transistors | met |
 | trim_range, 3 sigma of 16 samples | -1 to 1 | -0.951 | ss | -0.951 to 0.931 | transistors | met |
 | wake (us) | at most 20 | 18.05 | ss | 18.05 | transistors | met |
 | power (mW) | at most 2.2 | 2.027 | tt | 2.027 | transistors | met |
@@ -58,8 +58,8 @@ the whole table as `make datasheet` printed it, with typical values and margins.
 | baseline_shift_10mhz (mV), stretch | at most 10 | 26.5 | ss | 13.2 to 26.5 | transistors | missed |
 | inl up to 500 fC (%), stretch | at most 3 | 24.3 | ss | 15.8 to 24.3 | model | missed |
 | count_after_burst (counts), own row | 0 | 10 | ss | 4 to 10 | transistors | missed (pending) |
-| offset_after_pulsed_wake (fC), own row | -1 to 1 | 0.8 | ff | 0.4 to 0.8 | transistors | met |
-| settled_at_done (mV), own row | at most 1 | 0.52 | ss | 0.24 to 0.52 | transistors | met |
+| offset_after_pulsed_wake (fC), own row | -1 to 1 | 0.8 | ff | 0.5 to 0.8 | transistors | met |
+| settled_at_done (mV), own row | at most 1 | 0.51 | ss | 0.24 to 0.51 | transistors | met |
 | comparator_low_at_done (us), own row | at least 0.5 | 3.49 | ss | 3.49 to 4.30 | transistors | met |
 | counter_reading (counts), own row | 0 | 0 | tt, ss, ff | 0 | transistors and logic | met |
 | comparator_hysteresis (mV), own row | at most 0.2 | 0.178 | ff | 0.123 to 0.178 | model | met |
@@ -71,9 +71,7 @@ the whole table as `make datasheet` printed it, with typical values and margins.
 | core: DRC, LVS of the three cells; fault gm_pair_drain_crossed | zero, match; caught | | | | | met |
 
 The channel ended SIGNOFF OPEN: the only failure, count_after_burst, stands in the pending list
-with its reason. The core ended SIGNOFF PASS. In the same run the offset after calibration reads
--1.0 fC in one mismatch sample at ss, on the limit, where the staircase counted one step at 1.0
-fC and none again until 1.3 fC. Outside CI, the channel's pulse and mc benches were run where the
+with its reason. The core ended SIGNOFF PASS. Outside CI, the channel's pulse and mc benches were run where the
 passives cross the transistors' corner (design notes, Crossings of the ranges): the gain reaches
 1.42 mV/fC at ss with low R and C and the peaking time 26.3 ns at ff with high R and C, both in
 the pending list.

@@ -46,7 +46,7 @@ edges after pd falls, and done rises 17.8 us after that.
 
 ## Electrical characteristics
 
-The figures below are from one `.ci/run` on a clean clone of commit d7e4632 (2026-12-23), which
+The figures below are from one `.ci/run` on a clean clone of commit f9ddc1e (2026-12-24), which
 ran `signoff run` on signoff/channel.toml and signoff/core.toml; the table is what `make
 datasheet` printed from that run's reports. The three drawn cells (ec_csa, ec_blh_buffer,
 ec_blh_gm) are simulated from their extracted layouts with capacitance, the other analog blocks
@@ -58,14 +58,14 @@ corner. "typ" is the mean at tt (27 C where the row has temperatures), "worst" t
 its limit, and "margin" its distance to that limit. Rows under the core are the drawn blocks alone
 on their extracted layouts (csa_phase_margin at 5 pF, the buffer's slews, the transconductance).
 
-## channel: OPEN, run of 2026-12-23 23:45 UTC (build/signoff/channel)
+## channel: OPEN, run of 2026-12-24 00:13 UTC (build/signoff/channel)
 | row | kind | limit | min | typ | max | worst | at | unit | margin | status; source |
 |---|---|---|---|---|---|---|---|---|---|---|
 | gain | row | >= 0.8, <= 1.3 | 0.9821 | 1.106 | 1.175 | 1.175 | ff temp=0 | mV/fC | 0.1253 | pass; transistors, drawn core extracted |
 | peaking | row | <= 25 | 14.25 | 17.55 | 22.88 | 22.88 | ss temp=0 | ns | 2.123 | pass; transistors, drawn core extracted |
 | baseline_shift | row | <= 8 | 2.852 | 3.774 | 5.646 | 5.646 | ss | mV | 2.354 | pass; transistors, drawn core extracted |
 | enc | row | <= 1500 | 1216 | 1294 | 1473 | 1473 | ss temp=85 | e- rms | 27.05 | pass; transistors, drawn core extracted |
-| offset_cal | row | >= -1, <= 1 | -1 | 0.2625 | 0.7 | -1 | ss sample 6 | fC | 0 | pass; transistors, drawn core extracted |
+| offset_cal | row | >= -1, <= 1 | -0.7 | 0.3187 | 0.7 | -0.7 | ss sample 6 | fC | 0.3 | pass; transistors, drawn core extracted |
 | trim_range | row | >= -1, <= 1 | -0.9509 | -0.0377 | 0.9311 | -0.9509 | ss, 3sigma of 16 samples |  | 0.04906 | pass; transistors, drawn core extracted |
 | wake | row | <= 20 | 18.05 |  | 18.05 | 18.05 | ss | us | 1.949 | pass; transistors, drawn core extracted |
 | power | row | <= 2.2 | 2.027 | 2.027 | 2.027 | 2.027 | tt | mW | 0.1729 | pass; transistors, drawn core extracted |
@@ -82,17 +82,17 @@ on their extracted layouts (csa_phase_margin at 5 pF, the buffer's slews, the tr
 | flow_violations | row | <= 0 | 0 | 0 | 0 | 0 | tt | violations | 0 | pass; routed logic, OpenROAD |
 | flow_setup_slack | row | >= 0 | 5.064 | 5.064 | 5.064 | 5.064 | tt | ns | 5.064 | pass; routed logic, OpenROAD |
 | flow_hold_slack | row | >= 0 | 0.191 | 0.191 | 0.191 | 0.191 | tt | ns | 0.191 | pass; routed logic, OpenROAD |
-| offset_untrimmed | stretch | reported | -10.77 | 0.6948 | 10 | 10 | ss sample 7 | fC |  | stretch; transistors, drawn core extracted |
+| offset_untrimmed | stretch | reported | -10.77 | 0.6949 | 10 | 10 | ss sample 7 | fC |  | stretch; transistors, drawn core extracted |
 | baseline_shift_10mhz | stretch | <= 10 | 13.23 | 18.72 | 26.48 | 26.48 | ss | mV | -16.48 | stretch; transistors, drawn core extracted |
 | inl | stretch | <= 3 | 15.77 | 15.77 | 24.29 | 24.29 | ss | % | -21.29 | stretch; model |
 | count_after_burst | row | <= 0 | 4 | 6 | 10 | 10 | ss | counts | -10 | fail (pending); transistors, drawn core extracted |
-| offset_after_pulsed_wake | row | >= -1, <= 1 | 0.4 | 0.4 | 0.8 | 0.8 | ff | fC | 0.2 | pass; transistors, drawn core extracted |
-| settled_at_done | row | <= 1 | 0.2379 | 0.3762 | 0.5195 | 0.5195 | ss | mV | 0.4805 | pass; transistors, drawn core extracted |
+| offset_after_pulsed_wake | row | >= -1, <= 1 | 0.5 | 0.5 | 0.8 | 0.8 | ff | fC | 0.2 | pass; transistors, drawn core extracted |
+| settled_at_done | row | <= 1 | 0.2352 | 0.3727 | 0.5142 | 0.5142 | ss | mV | 0.4858 | pass; transistors, drawn core extracted |
 | counter_reading | row | <= 0 | 0 | 0 | 0 | 0 | tt | counts | 0 | pass; transistors, drawn core extracted |
 | comparator_low_at_done | row | >= 0.5 | 3.494 | 4.299 | 4.299 | 3.494 | ss | us | 2.994 | pass; transistors, drawn core extracted |
 | comparator_hysteresis | row | <= 0.2 | 0.1233 | 0.1407 | 0.1776 | 0.1776 | ff | mV | 0.02237 | pass; model |
 
-## core: PASS, run of 2026-12-23 23:45 UTC (build/signoff/core)
+## core: PASS, run of 2026-12-24 00:14 UTC (build/signoff/core)
 | row | kind | limit | min | typ | max | worst | at | unit | margin | status; source |
 |---|---|---|---|---|---|---|---|---|---|---|
 | blh_gm | row | >= 120, <= 230 | 134.4 | 159.2 | 171.3 | 134.4 | ss | uS | 14.42 | pass; extracted layout |
@@ -182,9 +182,5 @@ same run).
   out of room (inl 15.8 % up to 500 fC at tt on the model, stretch).
 - Where the passives' corner crosses the transistors' (ss with low R and C, ff with high R and C),
   the gain reaches 1.42 mV/fC and the peaking time 26.3 ns (schematic, design notes, Crossings).
-- The offset after calibration read -1.0 fC in one mismatch sample at ss, on the limit, in the run
-  of the table. The staircase that measures it put 1.47 fC in for 1.0 fC on some steps; with the
-  staircase's triangles written out (commit after d7e4632) the same 16 samples at ss read -0.7 to
-  0.5 fC (`signoff sim signoff/channel.toml mc --corner ss --samples 16`).
 - Long records on the model (`make model-linearity`, `model-efficiency`, `model-wake`) are in the
   design notes, Model.
