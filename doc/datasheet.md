@@ -58,7 +58,7 @@ corner. "typ" is the mean at tt (27 C where the row has temperatures), "worst" t
 its limit, and "margin" its distance to that limit. Rows under the core are the drawn blocks alone
 on their extracted layouts (csa_phase_margin at 5 pF, the buffer's slews, the transconductance).
 
-## channel: OPEN, run of 2026-12-24 00:13 UTC (build/signoff/channel)
+### channel: OPEN, run of 2026-12-24 00:13 UTC (build/signoff/channel)
 | row | kind | limit | min | typ | max | worst | at | unit | margin | status; source |
 |---|---|---|---|---|---|---|---|---|---|---|
 | gain | row | >= 0.8, <= 1.3 | 0.9821 | 1.106 | 1.175 | 1.175 | ff temp=0 | mV/fC | 0.1253 | pass; transistors, drawn core extracted |
@@ -92,7 +92,7 @@ on their extracted layouts (csa_phase_margin at 5 pF, the buffer's slews, the tr
 | comparator_low_at_done | row | >= 0.5 | 3.494 | 4.299 | 4.299 | 3.494 | ss | us | 2.994 | pass; transistors, drawn core extracted |
 | comparator_hysteresis | row | <= 0.2 | 0.1233 | 0.1407 | 0.1776 | 0.1776 | ff | mV | 0.02237 | pass; model |
 
-## core: PASS, run of 2026-12-24 00:14 UTC (build/signoff/core)
+### core: PASS, run of 2026-12-24 00:14 UTC (build/signoff/core)
 | row | kind | limit | min | typ | max | worst | at | unit | margin | status; source |
 |---|---|---|---|---|---|---|---|---|---|---|
 | blh_gm | row | >= 120, <= 230 | 134.4 | 159.2 | 171.3 | 134.4 | ss | uS | 14.42 | pass; extracted layout |
