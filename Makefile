@@ -15,15 +15,15 @@ include rtl/Makefile.inc
 all: cosim
 
 # whole channel, train bench
-sim: cosim
+sim: cosim extracted
 	$(SIGNOFF) sim $(CHANNEL) train --corner $(CORNER)
 
 # power-down release to the end of calibration, with the logic co-simulated
-wake: cosim
+wake: cosim extracted
 	$(SIGNOFF) sim $(CHANNEL) wake --corner $(CORNER)
 
 # fixed-seed mismatch of the calibrated offset
-mc: cosim
+mc: cosim extracted
 	$(SIGNOFF) sim $(CHANNEL) mc --corner $(CORNER) --samples 16
 
 # each block's own bench at the three corners, and at the crossings of the ranges
@@ -41,7 +41,7 @@ crossings:
 	$(SIGNOFF) sim $(BLOCKS) $(BLOCK_BENCHES) --corner ss,$(CROSSINGS) --out build/signoff/crossings
 
 # the channel's pulse and mc benches where passives cross the transistors' corner
-crossings-channel: cosim layout
+crossings-channel: cosim extracted
 	$(SIGNOFF) sim signoff/local/channel_crossings.toml pulse --corner ss_rc_low,ff_rc_high --out build/signoff/crossings_channel
 	$(SIGNOFF) sim signoff/local/channel_crossings.toml mc --corner ss_rc_low,ff_rc_high --samples 8 --out build/signoff/crossings_channel_mc
 
