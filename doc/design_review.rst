@@ -94,7 +94,7 @@ drawn core extracted) unless a row names another run.
      - high
      - A pmos clamp holds the cap's node near its working level, so the cap stays saturated and dumps less charge; rates unchanged
      - Project row count_after_burst; buffer_pulses block bench (climb per pulse with the up-slew cell off); a gated baseline holder put to a design review (G1 to G13 below)
-     - missed: shift after the train 2.9 to 5.5 mV with the drawn buffer, count_after_burst 10 at ss (pending); the review showed the gated plan would not reach 0.8 mV at ss
+     - missed: shift after the train 2.9 to 5.7 mV with the drawn buffer, count_after_burst 4 to 10 (pending); the review showed the gated plan would not reach 0.8 mV at ss; on the fitted model no setting of the present buffer's slews, dump and crossover reaches 0.8 mV at any corner, and a halved slew bank made tt worse on transistors (4.56 mV); a gated holder with an 8 to 12 ns input delay passes on the model and is the next plan to review (design notes, Baseline holder)
    * - R3a: Rin's reconnection steps the shaper up by as much as 21 mV (ss); two mc runs gave no value
      - high
      - Larger vbl replica for a smaller step; SETTLE 35 cycles with ACQ 75, so the wake stays 18.05 us; acq at 0.1 V/us, which was tried in SETTLE and taken back (design notes)

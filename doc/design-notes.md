@@ -122,6 +122,42 @@ attempts that did not help (same run, tt): a gain stage with 2 or 3 times the cu
 2.3 mV); and a 1/0.5 follower (2.11 mV), which costs offset. A 20 fF capacitor added on `top`
 raised the shift by 2.7 mV, so that node must stay small in layout.
 
+**What the present buffer can reach, on the model.** The fitted model (commit f9ddc1e, fits at tt,
+ss and ff on the extracted core) splits the climb per 100 fC pulse into the capped up-slew, the
+dump as the cap engages and the gain stage's lag, about a third each (per pulse at tt: 0.51, 0.53
+and 0.31 mV; ss 0.29, 0.39 and 0.21 mV). The model's shift 200 ns after the burst is 3.93, 6.20
+and 2.92 mV at tt, ss and ff (transistors 3.77, 5.67 and 2.86 mV). The shift is the train's
+settled state, so the loop's crossover does not move it: from half to eight times the
+transconductor's rate the shift changed by 0.02 mV or less, while the lift after a -100 fC pulse
+grew with it. Over 1,200 points a corner (up-slew 1/8 to 3 times, down-slew 1/4 to 2 times, dump 1
+to 0, crossover 1/2 to 8 times) no point reached 0.8 mV at any corner; the nearest (up 1/8, down
+1/4, no dump, crossover 63 kHz) gave 0.98, 2.10 and 0.71 mV and still lost six pulses at ss.
+Points that pass everywhere also need the gain stage's lag cut to a quarter (about 7 ns) and the
+dump to a quarter, which the buffer's structure does not allow: more gain-stage current made the
+shift worse before (above).
+
+**Fourth attempt: the slew bank halved.** Three of the six units that feed the slew bank removed
+(150 nA in place of 300 nA), which halves both slews and the clamp's sink. On transistors the shift
+rose from 3.77 to 4.56 mV at tt, six pulses were still lost, and the baseline moved 5.9 mV against
+vbl because the follower's current no longer matched its replica (train bench at tt, a scratch
+copy with the schematic and its extracted netlist both changed; not kept). The model had predicted
+3.18 mV: the down-slew current is also the follower's bias and sets the buffer's linear time
+constant, which the model's buffer treats as independent. With that time constant scaled as the
+down current to the power -0.68 (fitted on this one run) the model gives 4.32 mV. Sweeps and
+records on the model must tie the two before they are used to size the buffer.
+
+**What remains: a gated holder with a delay at its input.** The only change the model passes at
+every corner isolates C_L while the comparator is high (its output plus 2 ns), keeps the gain
+stage's own loop closed, delays the buffer's input by 8 to 12 ns so the dump and the first climb
+do not reach C_L before the gate shuts (G1), and releases the gate after at most 200 ns: 0.29 to
+0.42, 0.48 to 0.60 and 0.25 to 0.36 mV at tt, ss and ff, no pulse lost, the -100 fC case clean,
+and the 10 MHz shift 1.6 to 5.0 mV. Without the delay it gives 1.51, 2.30 and 0.94 mV and loses six
+at ss, as G1 and G2 found. It rests on an assumption the model cannot settle: the gain stage must
+stay linear while C_L is held; if it overloads the shift returns to 2.7 to 5.2 mV. A plain RC
+filter in place of the delay gives 0.8 to 1.5 mV with four errors at ff. The plan needs a
+transistor prototype of the delay and the gate, the gate in the model (G3), and a design review
+before it is built.
+
 **Offset sizing against the climb.** A per-device sensitivity of the offset (each device's
 delvto moved by 1 mV at the operating point) times the kit's mismatch per area gives the offset
 rms. It matched every sample of the block bench within 0.03 mV. The gain stage's pair, the
