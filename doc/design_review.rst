@@ -94,7 +94,7 @@ drawn core extracted) unless a row names another run.
      - high
      - A pmos clamp holds the cap's node near its working level, so the cap stays saturated and dumps less charge; rates unchanged
      - Project row count_after_burst; buffer_pulses block bench (climb per pulse with the up-slew cell off); a gated baseline holder put to a design review (G1 to G13 below)
-     - missed: shift after the train 2.9 to 5.7 mV with the drawn buffer, count_after_burst 4 to 10 (pending); the review showed the gated plan would not reach 0.8 mV at ss; on the fitted model no setting of the present buffer's slews, dump and crossover reaches 0.8 mV at any corner, and a halved slew bank made tt worse on transistors (4.56 mV); a gated holder with an 8 to 12 ns input delay passes on the model and is the next plan to review (design notes, Baseline holder)
+     - missed: shift after the train 2.9 to 5.7 mV with the drawn buffer, count_after_burst 4 to 10 (pending); the review showed the gated plan would not reach 0.8 mV at ss; on the fitted model no setting of the present buffer's slews, dump and crossover reaches 0.8 mV at any corner, and a halved slew bank made tt worse on transistors (4.56 mV); a gated holder with a delayed input was reviewed (D1 to D6 below), and a track-and-hold on the delayed input is the next plan
    * - R3a: Rin's reconnection steps the shaper up by as much as 21 mV (ss); two mc runs gave no value
      - high
      - Larger vbl replica for a smaller step; SETTLE 35 cycles with ACQ 75, so the wake stays 18.05 us; acq at 0.1 V/us, which was tried in SETTLE and taken back (design notes)
@@ -263,3 +263,67 @@ count_after_burst stays pending with the three attempts recorded in the design n
      - None
      - Rows count_tt and count
      - open: the plan is not built
+
+Review of a gated holder with a delayed buffer input
+----------------------------------------------------
+
+The gated plan was revised after a study on the fitted model (design notes, Baseline holder): the
+buffer sees the shaper's output through an 8 to 12 ns delay, so the gate isolates C_L before a
+pulse reaches the buffer, the gain stage's feedback is taken from the isolated output node, and a
+"long" flag from two clock samples bounds the gate to 200 ns. One design reviewer, given only the
+specification, the architecture and the plan, worked the cases at block level: short ngspice runs
+of the comparator and of a copy of the buffer with the gate and an ideal time-shifted input, at
+ss 1.62 V 0 C, tt 1.8 V 27 C and ff 1.98 V 85 C, with shifts after the burst scaled from the climb
+per pulse by the measured ratio (estimates, no channel run). The plan as written is not built: D1
+and D2 show a climb of 0.45 to 1.15 mV a pulse, against 0.97 to 1.56 mV today, and 0.9 to 2.3 mV
+after the burst at ss even with a perfect gate. The reviewer's changed version, a track-and-hold
+on the delayed input with C_L left connected and the release 25 to 30 ns after the comparator
+falls, gave 0.008 to 0.025 mV a pulse at block level; it is the next plan, and needs a delay that
+meets D5 and D6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 7 27 24 18
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Bench, row or test
+     - Status
+   * - D1: with the output isolated, the follower's capped 37 nA moves out_n's 0.13 pF at 0.3 mV/ns against a pulse rising at 11 to 15 mV/ns; the gain stage overloads on every pulse, and at release out_n is 21 to 25 mV above the baseline, so C_L jumps 0.44 to 1.03 mV
+     - high
+     - Hold the buffer's input, not its output: a track-and-hold on the delayed signal (1 pF, a 0.84/0.15 switch with 0.42/0.15 dummies), C_L left connected
+     - Buffer block bench with hold driven (largest input to out_n gap during hold, gap at release); count_after_burst at every corner; the model's overload recovery for model_agreement
+     - open: the plan is not built
+   * - D2: the comparator rises 5.9 to 7.5 ns after the crossing and falls 3.9 to 4.5 ns after it; at release the delayed input is still 2.9 to 3.5 mV up, over the 0.6 mV where the cap engages, and at ss, 0 C hold comes 9.5 ns after the crossing, later than an 8 ns delay; 0.9 to 2.3 mV after the burst at ss with a perfect gate
+     - high
+     - Delay of at least 10 ns; hold stretched to the delay plus 25 to 30 ns after the comparator falls, made in the analog cell from comp and a registered enable; its length bounded (D3)
+     - Train bench printing the delayed input at hold and at release, at ss 1.62 V 0 C and ff 1.98 V 85 C; count_after_burst; a logic-bench case for the stretch
+     - open: the plan is not built
+   * - D3: a 100 fC pulse holds the comparator high for 74 to 76 ns; in a 10 MHz train locked to the clock about three phases in four put a clock edge in every pulse, so "long" sets from the second pulse and the 10 MHz shift returns to 12.7 to 28.1 mV
+     - medium
+     - Set long only when the comparator stayed high between two edges (a flag set at the edge, cleared asynchronously when comp falls); bound hold by its duty, since with D2's stretch it lasts about 110 ns
+     - Logic bench: 75 ns high, 25 ns low at several phases, hold asserted on every pulse; baseline_shift_10mhz
+     - open: the plan is not built
+   * - D4: half-size dummies of a 0.42/0.15 switch are 0.21 um wide, below the kit's narrowest nfet and with no model bin
+     - low
+     - 0.84/0.15 switch with 0.42/0.15 dummies (injection without dummies is 0.044 to 0.063 mV on C_L)
+     - Buffer layout DRC and LVS; the buffer block bench's injection figure
+     - open: the plan is not built
+   * - D5: no delay the plan names meets its own flatness: group delay at 30 MHz 3.9 to 4.4 ns for an RC ladder, 5.1 to 5.3 ns for a first-order all-pass; a 10-section ladder lets 25 to 35 mV of the 100 fC edge reach the buffer before hold; only an active second-order all-pass meets it, with power, offset and noise unbudgeted
+     - high
+     - State the delay in the time domain (the delayed 100 fC pulse under 0.5 mV until the comparator's slowest rise plus the logic delay plus 1 ns, every corner); an active section with its budgets, or a tapered ladder shown to meet it
+     - A delay block bench at every corner; mc for an active section
+     - open: the plan is not built
+   * - D6: a passive ladder of 0.5 to 1 pF on the 1.1 kOhm output filter adds 0.30 to 0.62 ns to the peaking time (0.6 ns to spare at ss, 85 C) and takes 2.9 to 5.4 % off the pulse
+     - medium
+     - Drive the delay from a buffered node, or keep the ladder at 0.25 pF or less (+0.14 ns), sized against the buffer's 44 to 67 fF input
+     - Pulse bench (gain, peaking) at ss, 85 C on the extracted core
+     - open: the plan is not built
+
+Budgets the reviewer recomputed that hold: the buffer's phase margin with hold asserted, 53 to 56
+deg with 0.1 pF on out_n; the delay inside the baseline loop costs 0.3 to 0.64 deg; charge
+injection 0.044 to 0.063 mV and droop 0.007 mV over a 104 ns hold at ff, 85 C; a 40 kOhm ladder
+adds about 2 e- to the enc; no DC error from a passive delay; about 0.2 uW for the gate drive; a
+single 100 fC pulse at 5 MHz never sets "long", and a stuck comparator holds C_L for 200 ns at
+most; hold is off outside RUN.

@@ -154,9 +154,14 @@ do not reach C_L before the gate shuts (G1), and releases the gate after at most
 and the 10 MHz shift 1.6 to 5.0 mV. Without the delay it gives 1.51, 2.30 and 0.94 mV and loses six
 at ss, as G1 and G2 found. It rests on an assumption the model cannot settle: the gain stage must
 stay linear while C_L is held; if it overloads the shift returns to 2.7 to 5.2 mV. A plain RC
-filter in place of the delay gives 0.8 to 1.5 mV with four errors at ff. The plan needs a
-transistor prototype of the delay and the gate, the gate in the model (G3), and a design review
-before it is built.
+filter in place of the delay gives 0.8 to 1.5 mV with four errors at ff. Its design review (D1 to
+D6 in the review table) ran the buffer and the comparator at block level: with the output
+isolated the gain stage overloads on every pulse, and the comparator falls while the delayed
+input is still 2.9 to 3.5 mV up, so the plan as written leaves 0.9 to 2.3 mV after the burst at
+ss. A track-and-hold on the delayed input, with C_L left connected and the release 25 to 30 ns
+after the comparator falls, gave 0.008 to 0.025 mV a pulse there; it needs a delay that meets its
+time-domain requirement without slowing the shaper's output (D5, D6), the gate in the model (G3),
+and a transistor prototype before it is built.
 
 **Offset sizing against the climb.** A per-device sensitivity of the offset (each device's
 delvto moved by 1 mV at the operating point) times the kit's mismatch per area gives the offset
