@@ -71,9 +71,9 @@ the whole table as `make datasheet` printed it, with typical values and margins.
 | core: DRC, LVS of the three cells; fault gm_pair_drain_crossed | zero, match; caught | | | | | met |
 
 The channel ended SIGNOFF OPEN: the only failure, count_after_burst, stands in the pending list
-with its reason. The core ended SIGNOFF PASS. A later `.ci/run` of commit 2b8f180, whose changes
-are to documents and to make targets that CI does not call, gave the same figures in 23 min 44 s,
-with another job on the machine. Outside CI, the channel's pulse and mc benches were run where the
+with its reason. The core ended SIGNOFF PASS. Two later `.ci/run`s, of commits 2b8f180 and 6006a16, whose
+changes are to documents, the pending list's reasons and make targets that CI does not call, gave
+the same figures in 23 min 44 s (with another job on the machine) and 17 min 16 s. Outside CI, the channel's pulse and mc benches were run where the
 passives cross the transistors' corner (design notes, Crossings of the ranges): the gain reaches
 1.42 mV/fC at ss with low R and C and the peaking time 26.3 ns at ff with high R and C, both in
 the pending list.

@@ -166,8 +166,8 @@ free-running 24-bit Gray code that the clk domain samples through two flops; a f
 latches the events since the previous strobe, saturated at 65535. A frame must hold fewer than
 2^24 events.
 
-The stock OpenROAD flow for sky130hd takes ec_logic to a routed layout of 794 standard cells
-(`make flow`, about 3.5 minutes on 2 cores). With a 5 % derate, the worst setup slack is 5.06 ns
+The stock OpenROAD flow for sky130hd takes ec_logic to a routed layout of 794 standard cells and
+260 taps (`make flow`, 147 s on 2 cores in the CI run of commit 6006a16). With a 5 % derate, the worst setup slack is 5.06 ns
 (the counter's increment against a 10 ns comp period, ss 100 C 1.60 V) and the worst hold slack
 0.19 ns (ff -40 C 1.95 V), with no routing, antenna, slew or capacitance violation (flow bench,
 same run).
