@@ -55,7 +55,7 @@ flow:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: cosim layout extracted pytest
+test: cosim extracted pytest
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -14,22 +14,16 @@ module ec_reset_tb;
 
   always #50 if (clock_on) clk = ~clk;
 
-  ec_ctrl control (
-    .clk  (clk),
-    .pd   (pd),
-    .comp (comp),
-    .park (park),
-    .acq  (acq),
-    .cal  (cal),
-    .trim (trim),
-    .done (done)
-  );
-
-  ec_counter counter (
-    .comp  (comp),
+  ec_logic logic_under_test (
     .clk   (clk),
     .pd    (pd),
+    .comp  (comp),
     .frame (frame),
+    .park  (park),
+    .acq   (acq),
+    .cal   (cal),
+    .trim  (trim),
+    .done  (done),
     .count (count)
   );
 

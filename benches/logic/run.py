@@ -5,7 +5,7 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-RTL = ["rtl/ec_ctrl.sv", "rtl/ec_counter.sv", "rtl/ec_ctrl_cosim.sv"]
+RTL = ["rtl/ec_ctrl.sv", "rtl/ec_counter.sv", "rtl/ec_logic.sv", "rtl/ec_ctrl_cosim.sv"]
 
 # figure, top module, bench sources (ahead of the RTL, so their timescale covers it)
 BENCHES = [

@@ -120,7 +120,7 @@ Netgen, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 kit un
 | ec_channel | in vth vbl clk pd comp trim5..trim0 done frame vdd vss | the top level, included by the benches; the wiring between the blocks is not drawn, so its estimated loads stay; the count is on the inner nets count15..count0 |
 | ec_ctrl (rtl/) | clk pd comp -> park acq cal trim[5:0] done | PD, BIAS 20, ACQ 75 (acq for 50), SEARCH 6 x 8, SETTLE 35 cycles, RUN; comp through two flops; pd resets asynchronously |
 | ec_counter (rtl/) | comp clk pd frame -> count[15:0] | counts comp's rising edges in a free-running Gray-coded count, synchronised into clk; frame freezes the count since the last frame, saturated at 65535 |
-| ec_logic (rtl/) | clk pd comp frame -> park acq cal trim[5:0] done count[15:0] | ec_ctrl and ec_counter, the top of the OpenROAD flow (`flow/`) |
+| ec_logic (rtl/) | clk pd comp frame -> park acq cal trim[5:0] done count[15:0] | ec_ctrl and ec_counter, the top of the OpenROAD flow (`flow/`) and of the logic benches (`tb/`) |
 
 The logic runs inside ngspice through d_cosim, built with Verilator from `rtl/ec_ctrl_cosim.sv`,
 whose single input vector is {frame, comp, pd, clk} and single output vector {count[15:0], done,
