@@ -71,9 +71,10 @@ the whole table as `make datasheet` printed it, with typical values and margins.
 | core: DRC, LVS of the three cells; fault gm_pair_drain_crossed | zero, match; caught | | | | | met |
 
 The channel ended SIGNOFF OPEN: the only failure, count_after_burst, stands in the pending list
-with its reason. The core ended SIGNOFF PASS. Two later `.ci/run`s, of commits 2b8f180 and 6006a16, whose
-changes are to documents, the pending list's reasons and make targets that CI does not call, gave
-the same figures in 23 min 44 s (with another job on the machine) and 17 min 16 s. Outside CI, the channel's pulse and mc benches were run where the
+with its reason. The core ended SIGNOFF PASS. Later `.ci/run`s of commits 2b8f180, 6006a16 and 9e64749, whose
+changes are to documents, the pending list's reasons, make targets and the logic testbenches'
+instances, gave the same figures in 23 min 44 s (with another job on the machine), 17 min 16 s
+and 15 min 9 s (the last in a clone with nothing beside it, so signoff compared no lock). Outside CI, the channel's pulse and mc benches were run where the
 passives cross the transistors' corner (design notes, Crossings of the ranges): the gain reaches
 1.42 mV/fC at ss with low R and C and the peaking time 26.3 ns at ff with high R and C, both in
 the pending list.
