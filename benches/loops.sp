@@ -4,7 +4,8 @@ xcsa in csa_out csa_on rep ib_csa1 ib_csa2 ib_csasf vdd vss ec_csa
 xshaper csa_out sum sh_out vbl cal ib_shaper vdd vss ec_shaper
 xcomparator sh_out vth vbl cal trp trn comp ib_comparator vdd vss ec_comparator
 xdac t0 t1 t2 t3 t4 t5 cal trp trn ib_dac vdd vss ec_trim_dac
-xbuffer sh_out blh blh_on vblp acq park ib_buffer vdd vss ec_blh_buffer
+xhold sh_out csa_out comp en blh_in ib_buffer vdd vss ec_blh_hold
+xbuffer blh_in blh blh_on vblp acq park ib_buffer vdd vss ec_blh_buffer
 * the csa's and the buffer's loops are broken at their cells' loop ports: 0 V between the
 * follower's output and the fed-back node, and a current injection at the latter
 vprobe_csa csa_on csa_out 0
@@ -27,13 +28,15 @@ vpd pd 0 0
 vcal cal 0 0
 vpark park 0 0
 vacq acq 0 0
+ven en 0 {vdd}
 vt5 t5 0 {vdd}
 vt4 t4 0 0
 vt3 t3 0 0
 vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
-evth vth 0 vbl 0 1 0.002
+* vth 2 mV over vbl (an e-source written 'vbl 0 1 0.002' put it 0.43 V over)
+vvth vth vbl 2m
 
 * current injections, one for each break
 icsa 0 csa_out dc 0 ac 0

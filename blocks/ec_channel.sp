@@ -10,7 +10,8 @@ xcomparator sh_out vth vbl cal trp trn comp ib_comparator vdd vss ec_comparator
 xdac trim0 trim1 trim2 trim3 trim4 trim5 cal trp trn ib_dac vdd vss ec_trim_dac
 
 * baseline holder
-xbuffer sh_out blh blh vblp acq park ib_buffer vdd vss ec_blh_buffer
+xhold sh_out csa_out comp done blh_in ib_buffer vdd vss ec_blh_hold
+xbuffer blh_in blh blh vblp acq park ib_buffer vdd vss ec_blh_buffer
 xgm blh vbl sum park ib_gm vdd vss ec_blh_gm
 
 * wake sequencer, offset search and event counter, co-simulated
@@ -33,6 +34,7 @@ cw_csa csa_out vss 0.15p
 cw_sum sum vss 0.05p
 cw_sh sh_out vss 0.25p
 cw_blh blh vss 0.05p
+cw_blhin blh_in vss 0.02p
 cw_vbl vbl vss 0.3p
 cw_vblp vblp vss 0.1p
 cw_trp trp vss 0.05p

@@ -327,3 +327,73 @@ injection 0.044 to 0.063 mV and droop 0.007 mV over a 104 ns hold at ff, 85 C; a
 adds about 2 e- to the enc; no DC error from a passive delay; about 0.2 uW for the gate drive; a
 single 100 fC pulse at 5 MHz never sets "long", and a stuck comparator holds C_L for 200 ns at
 most; hold is off outside RUN.
+
+Review of a track-and-hold opened by a trigger on the CSA output
+----------------------------------------------------------------
+
+The next plan for count_after_burst: a new block, ec_blh_hold, between the shaper's output and
+the buffer's input. A trigger on the CSA's output, which leads the shaper's output by about 5 ns,
+opens a switch before the shaper's output moves; the comparator keeps it open and a stretch
+follows; a bound limits it; it acts only while counting. No delay line is needed, and the drawn
+buffer, transconductor and CSA are unchanged. One design reviewer, given only the
+specification, the architecture and the plan, worked the cases with short ngspice runs of the
+extracted core, the schematic blocks and its own transistor version of the block sized as the
+plan said (no logic; tt, ss 1.62 V 0 C and ff 1.98 V 85 C; no train, no mismatch Monte Carlo,
+bound not modelled). The block as built answers H1 to H7 below; its figures are from the hold
+bench (rows hold_*) and the train bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 7 27 24 18
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Bench, row or test
+     - Status
+   * - H1: the coupling's undershoot after a -100 fC pulse (-11 to -13 mV at the trigger's gate with 1 MOhm) is within 17 mV of the threshold at ff; with 15 mV of mismatch in the trigger's bias it fires, holds the input 56 mV low for 400 ns and lifts the baseline 6 mV; -300 fC fires it at every corner
+     - high
+     - The coupling's time constant raised to about 0.5 us (2 MOhm, 0.2 pF), so the undershoot is about 4 mV; and a negative pulse is now held too (a second trigger on a rise of csa_out, 100 ns stretch), so what follows it finds the hold already on
+     - Hold bench: hold_false_starts (no hold after a -100 or -300 fC pulse's own), hold_negative_latency, hold_negative_length, hold_at_rest with 16 mismatch samples; train: count
+     - see the README's run
+   * - H2: the shaper's output dips 6.8 to 7.8 mV 1.5 to 5 ns after the charge, before the hold; the held value is -0.26 to -0.49 mV, so C_L dips instead of climbing and the baseline ends slightly high
+     - medium
+     - A 45 ns low-pass (100 kOhm, 0.4 pF) ahead of the switch keeps what reaches the hold small; the held error is budgeted in the shift and fitted by the model
+     - Train: baseline_shift, count_after_burst at every corner; the model's hold (held error)
+     - see the README's run
+   * - H3: injection at the hold edge up to -0.8 mV at ff with a 0.2 ns step; the held node drifts with the buffer's input capacitance; the standard-vt pfet of the pass gate is off at the shaper's 0.51 to 0.62 V
+     - medium
+     - nmos switch 0.84/0.15 alone, a 0.42/0.15 dummy on the held side, 0.4 pF held
+     - hold_injection (at most 0.3 mV, every corner)
+     - see the README's run
+   * - H4: a hold started by the comparator freezes a small pulse near its peak (4 fC held 1.6 to 2.5 mV up for 38 to 58 ns)
+     - low to medium
+     - The comparator only extends a hold the trigger started; a pulse under the trigger's threshold is seen whole, as without the block
+     - hold_false_starts (the comparator alone starts none)
+     - see the README's run
+   * - H5: pulses closer than the comparator's high time plus the stretch (about 9 to 12 MHz at tt) reset a bound kept by the raw signal, so the hold never releases
+     - low to medium
+     - The bound runs on the stretched hold and resets only when it ends; a negative trigger starts nothing while a positive hold is on (under a 10 MHz train the coupling follows csa_out's mean, and between pulses csa_out read as a rise)
+     - hold_bound; train: baseline_shift_10mhz (stretch row)
+     - see the README's run
+   * - H6: the stretch was 16 ns at ff in the reviewer's version (bias 1.45 times), leaving 0.8 mV of tail at the release
+     - low
+     - The stretch is a 1 uA source into a capacitor, from the buffer's bias line: 29 to 31 ns at tt, ss and ff
+     - hold_stretch (20 to 45 ns)
+     - see the README's run
+   * - H7: 20 kOhm into 0.5 pF on the shaper's output takes about 4 % off the gain
+     - low
+     - 100 kOhm into 0.4 pF: at 5 MHz the shaper's output sees over 120 kOhm
+     - Rows gain, peaking, enc on the extracted core
+     - see the README's run
+   * - The noise and loop benches set vth with an e-source written 'vbl 0 1 0.002', which put it 0.43 V over vbl (found by the reviewer)
+     - low
+     - A 2 mV source from vbl
+     - noise and loops benches
+     - fixed
+
+Budgets the reviewer checked that hold: at 100 fC the hold asserts 2.9 to 5.0 ns after the charge,
+before the shaper's output rises; the second of two 100 fC pulses 200 ns apart fires it normally;
+the trigger's gate noise is 0.42 mV rms against a threshold near 37 mV; with the hold, C_L's excess
+per 100 fC pulse is 0.02 to 0.05 mV against 1.86 to 2.44 mV; the CSA's phase margin loses 0.4 deg
+to 0.1 pF on its output, the baseline loop's 0.6 deg; about 15 uW.

@@ -9,8 +9,8 @@ from measure.waveform import MeasureError, at, load
 
 from . import decks, spice
 from .chain import SHIFT_AFTER, SHIFT_BEFORE, Chain
-from .fit import (fit_buffer, fit_comparator, fit_csa, fit_shaper, fit_transconductor, output_noise,
-                  transresistance)
+from .fit import (fit_buffer, fit_comparator, fit_csa, fit_hold, fit_shaper, fit_transconductor, load_hold,
+                  output_noise, transresistance)
 
 NS = 1e-9
 # charges of the integral nonlinearity, up to 500 fC
@@ -49,6 +49,17 @@ class Bench:
         swing = float(np.max(wave["sh_out"][time > decks.SUM_RAIL[0]]))
         shaper = fit_shaper(time, wave["csa_out"], wave["sh_out"], small_time, resistance, swing, base)
 
+        # the track-and-hold, driven by the 100 fC pulse's csa and shaper outputs as simulated
+        csa_time = decks.hold_pulse_grid()
+        csa_fall = at(time, wave["csa_out"], large_time) - np.interp(large_time + csa_time, time, wave["csa_out"])
+        sh_rise = np.interp(large_time + csa_time, time, wave["sh_out"]) - at(time, wave["sh_out"], large_time)
+        self.simulate("hold", decks.hold_deck(self.header, self.netlist, rep, base, csa.rest, csa_time, csa_fall,
+                                              sh_rise))
+        hold_time, hold_wave = load_hold(self.path("hold.dat"))
+        hold = fit_hold(hold_time, hold_wave, self.vdd, csa_time, csa_fall, decks.HOLD_TRACK, decks.HOLD_PULSE,
+                        decks.HOLD_DIP, decks.HOLD_STUCK, decks.HOLD_FROZEN, decks.HOLD_LONE, decks.HOLD_FALLS,
+                        decks.HOLD_DISABLED)
+
         # the buffer is driven by the 100 fC pulse as the shaper gave it
         pulse_time = np.arange(0, 199 * NS, 0.5 * NS)
         pulse_rise = np.interp(large_time + pulse_time, time, wave["sh_out"]) - at(time, wave["sh_out"], large_time)
@@ -77,13 +88,13 @@ class Bench:
 
         freq, spectrum = load(self.path("noise.dat"), ["input", "output"])
         noise = output_noise(freq, spectrum["output"])
-        return Chain(csa, shaper, buffer, gm, comparator, dac, noise, vbl)
+        return Chain(csa, shaper, buffer, gm, comparator, dac, noise, vbl, hold)
 
     # the transistor trains
 
     def transistor_shift(self, period, name):
         self.simulate(name, decks.train_deck(self.header, self.netlist, period, name))
-        time, wave = load(self.path(f"{name}.dat"), ["sh_out", "blh", "vbl"])
+        time, wave = load(self.path(f"{name}.dat"), ["sh_out", "blh", "vbl", "blh_in"])
         last = decks.TRAIN_FIRST + (decks.TRAIN_COUNT - 1) * period
         before = at(time, wave["sh_out"], decks.TRAIN_FIRST - SHIFT_BEFORE)
         after = at(time, wave["sh_out"], last + SHIFT_AFTER)
@@ -126,6 +137,13 @@ def parameters(chain):
         "comparator_hysteresis_mv": chain.comparator.hysteresis * 1e3,
         "comparator_delay_ns": chain.comparator.delay / NS,
         "dac_step_mv": chain.dac.step * 1e3,
+        "hold_threshold_mv": chain.hold.threshold * 1e3,
+        "hold_latency_ns": chain.hold.latency / NS,
+        "hold_stretch_ns": chain.hold.stretch / NS,
+        "hold_bound_ns": chain.hold.bound / NS,
+        "hold_track_ns": chain.hold.tau_track / NS,
+        "hold_error_mv": chain.hold.error * 1e3,
+        "hold_release_mv": chain.hold.release * 1e3,
     }
 
 

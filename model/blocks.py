@@ -187,6 +187,25 @@ class Comparator:
                 high = False
         return np.asarray(time)[np.asarray(found, dtype=int)] + self.delay, high
 
+    # rest: decided low, output low, no change pending
+    REST = (False, False, 0.0)
+
+    def step(self, over, dt, state=REST):
+        """One step of the counting output for an input over the centre of its trip (V): the
+        decision follows the input with hysteresis and the output follows the decision delay
+        later. state is (decision, output, time since the decision changed); returns the output
+        and the new state."""
+        decision, output, since = state
+        if over > self.hysteresis / 2 or over < -self.hysteresis / 2:
+            new = over > 0
+            since = 0.0 if new != decision else since + dt
+            decision = new
+        else:
+            since += dt
+        if since >= self.delay:
+            output = decision
+        return output, (decision, output, since)
+
     def decides_high(self, level, code, dac):
         """Calibration decision: input (V over vbl) above the trip at this code."""
         return level > self.trip + dac.shift(code)
@@ -194,6 +213,61 @@ class Comparator:
     def counting_trip(self, code, dac):
         """Centre of the trip while counting, against vth (V)."""
         return self.trip + dac.shift(code) + self.run_shift
+
+
+@dataclass
+class Hold:
+    """Baseline holder's track-and-hold between the shaper's output and the buffer's input.
+    Tracking, the buffer's input follows the shaper's output through a lag of tau_track (100 k
+    into the held capacitance). The trigger is the csa's output fallen by more than threshold,
+    latency later. The raw hold is the trigger, or the comparator's output while the stretched
+    hold is on, so the comparator only extends a hold the trigger began. The stretched hold lasts
+    stretch after the raw hold ends. The hold is the stretched hold for at most bound, then off
+    until the stretched hold ends. Holding, the buffer's input stays where it was as the hold
+    began, plus error (the switch's injection as it opens); as the hold ends it steps by release
+    (as the switch closes), then tracks. Enabled while counting, as in every model run."""
+    threshold: float  # V: fall of the csa's output that triggers
+    latency: float    # s: from the fall crossing threshold to the hold
+    stretch: float    # s: from the raw hold's end to the stretched hold's
+    bound: float      # s: longest hold
+    tau_track: float  # s
+    error: float      # V: held input less the input as the hold began
+    release: float    # V: step of the input as the hold ends
+
+    # rest: stretched hold off, time since the raw hold ended, age of the stretched hold, holding
+    REST = (False, 0.0, 0.0, False)
+
+    def triggered(self, fall, dt, before=None):
+        """The trigger in each step of dt, for the csa's fall below its rest (V) in each step: the
+        fall over threshold, latency later. before is what the last piece left in the latency
+        (none if None); returns the trigger and what this piece leaves."""
+        over = np.asarray(fall, dtype=float) > self.threshold
+        late = int(round(self.latency / dt))
+        pending = np.zeros(late, dtype=bool) if before is None else np.asarray(before, dtype=bool)
+        line = np.concatenate([pending, over])
+        return line[:over.size], line[over.size:]
+
+    def step(self, seen, signal, trigger, comp, dt, state=REST):
+        """One step of the buffer's input seen (V) for the shaper's output signal (V), both from
+        their settled levels, the trigger and the comparator's output. Returns the new input and
+        state."""
+        stretched, since, age, holding = state
+        raw = trigger or (comp and stretched)
+        if raw:
+            since = 0.0
+        else:
+            since += dt
+        age = age + dt if stretched else 0.0
+        stretched = raw or (stretched and since < self.stretch)
+        now = stretched and age < self.bound
+        if now:
+            if not holding:
+                seen += self.error
+        elif holding:
+            seen += self.release
+        else:
+            seen += (signal - seen) * (1.0 - math.exp(-dt / self.tau_track))
+        return seen, (stretched, since, age if stretched else 0.0, now)
 
 
 @dataclass

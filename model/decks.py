@@ -35,6 +35,29 @@ COMPARATOR_CODES = (0, 63, 32)
 TRIANGLE = (0.8e-3, 2.8e-3, 6 * US)
 OVERDRIVE = 5e-3
 
+# hold deck, the cell alone: the csa's output falls as after the 100 fC pulse of the pulse deck,
+# or as after a smaller one; the comparator's output is a bench source
+# the shaper's output steps up and back while tracking: (up, back, size)
+HOLD_TRACK = (0.3 * US, 0.8 * US, 10e-3)
+# a 100 fC pulse at 1.5 us, the comparator high 7 to 75 ns after it: latency, stretch, the switch's
+# injection and its step as the hold ends
+HOLD_PULSE = (1.5 * US, 7 * NS, 75 * NS)
+# the same at 2 us with the shaper's output as the pulse deck gave it, dip and all: the held error
+HOLD_DIP = (2.0 * US, 7 * NS, 75 * NS)
+# a 100 fC pulse at 2.5 us, the comparator stuck high from 7 ns after it to 4 us: the bound; the
+# shaper's output steps up while holding (up, back, size)
+HOLD_STUCK = (2.5 * US, 7 * NS, 4.0 * US)
+HOLD_FROZEN = (2.55 * US, 3.3 * US, 10e-3)
+# the comparator alone, high for 75 ns at 4.5 us
+HOLD_LONE = (4.5 * US, 75 * NS)
+# falls of 4 to 100 mV, each 0.5 us after the one before, from 5.5 us: the threshold
+HOLD_FALLS = (5.5 * US, 0.5 * US, tuple(np.arange(4, 101, 2) * 1e-3))
+# not counting from 30.5 us, a 100 fC pulse at 31 us with the comparator high 7 to 75 ns after it
+HOLD_DISABLED = (30.5 * US, 31.0 * US)
+HOLD_STOP = 31.6 * US
+# how long a pulse of the csa's output is sent: it is cut to its rest there
+HOLD_PULSE_LENGTH = 150 * NS
+
 # transistor trains: 100 fC x 100 from 1 us
 TRAIN_FIRST = 1.0 * US
 TRAIN_COUNT = 100
@@ -80,13 +103,15 @@ def head(title, header, netlist):
 
 
 def modes(park=False, cal=False):
-    """Logic levels held as in the counting state (or parked, or calibrating); code 32; vth 2 mV over vbl."""
+    """Logic levels held as in the counting state (or parked, or calibrating); code 32; vth 2 mV
+    over vbl. done is high only while counting."""
     level = lambda on: "{vdd}" if on else "0"
     return "\n".join([
         "vpd pd 0 0",
         f"vcal cal 0 {level(cal)}",
         f"vpark park 0 {level(park)}",
         "vacq acq 0 0",
+        f"vdone done 0 {level(not (park or cal))}",
         "vt5 trim5 0 {vdd}",
         "vt4 trim4 0 0", "vt3 trim3 0 0", "vt2 trim2 0 0", "vt1 trim1 0 0", "vt0 trim0 0 0",
         "bvth vths 0 v = v(vbl) + 2m",
@@ -164,6 +189,94 @@ cw_sh in vss 0.25p
 save v(in) v(blh) v(vbl)
 tran 0.5n {BUFFER_STOP:.6g} 0 2n
 wrdata buffer.dat v(in) v(blh) v(vbl)
+.endc
+.end
+"""
+
+
+def hold_stimulus(pulse_time, pulse_fall, pulse_rise):
+    """PWL points of the hold deck's sources, against their rests: the shaper's output (in, the
+    pulse's rise), the csa's output (trig, the pulse's fall below its rest, scaled to each fall),
+    the comparator's output (comp, as a share of vdd) and counting (en, as a share of vdd)."""
+    pulse_time = np.asarray(pulse_time, dtype=float)
+    # the pulses are cut where they start and end at rest, so each one leaves the coupling as it was
+    fall = np.asarray(pulse_fall, dtype=float) - pulse_fall[0]
+    fall[-1] = 0.0
+    rise = np.asarray(pulse_rise, dtype=float) - pulse_rise[0]
+    rise[-1] = 0.0
+    peak = float(np.max(fall))
+
+    def pulse(start, size):
+        return [(start + t, -v * size / peak) for t, v in zip(pulse_time, fall)]
+
+    def high(start, stop):
+        return [(start, 0.0), (start + 0.2 * NS, 1.0), (stop, 1.0), (stop + 0.2 * NS, 0.0)]
+
+    def step(up, back, size):
+        return [(up, 0.0), (up + 1 * NS, size), (back, size), (back + 1 * NS, 0.0)]
+
+    trig, comp = [(0.0, 0.0)], [(0.0, 0.0)]
+    start, on, off = HOLD_PULSE
+    trig += pulse(start, peak)
+    comp += high(start + on, start + off)
+    start, on, off = HOLD_DIP
+    trig += pulse(start, peak)
+    comp += high(start + on, start + off)
+    shaped = [(start + t, v) for t, v in zip(pulse_time, rise)]
+    start, on, stop = HOLD_STUCK
+    trig += pulse(start, peak)
+    comp += high(start + on, stop)
+    start, length = HOLD_LONE
+    comp += high(start, start + length)
+    first, period, falls = HOLD_FALLS
+    for k, size in enumerate(falls):
+        trig += pulse(first + k * period, size)
+    stop, start = HOLD_DISABLED
+    _, on, off = HOLD_PULSE
+    trig += pulse(start, peak)
+    comp += high(start + on, start + off)
+    shaper = [(0.0, 0.0)] + step(*HOLD_TRACK) + shaped + step(*HOLD_FROZEN)
+    en = [(0.0, 1.0), (stop, 1.0), (stop + 0.2 * NS, 0.0)]
+    return {"in": shaper, "trig": trig, "comp": comp, "en": en}
+
+
+def hold_pulse_grid():
+    """Times from a pulse's start at which the csa's fall is sent: fine over its edge, then coarser."""
+    return np.concatenate([np.arange(0, 20 * NS, 0.25 * NS), np.arange(20 * NS, HOLD_PULSE_LENGTH, 1 * NS)])
+
+
+def hold_deck(header, netlist, rep, rest, csa_rest, pulse_time, pulse_fall, pulse_rise):
+    """The baseline holder's track-and-hold alone on the buffer's bias line, between sources at
+    the shaper's output (its rest, rising as pulse_rise once) and the csa's output (its rest,
+    falling as pulse_fall), with the buffer's input as its load, as in the hold block bench. The
+    hold is read on the cell's node hold, as that bench reads it."""
+    points = hold_stimulus(pulse_time, pulse_fall, pulse_rise)
+    unit = "ib_buffer ib_buffer vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+    units = "\n".join(f"xd{k} {unit}" for k in range(10))
+    levels = {"in": f"{rest:.9g}", "trig": f"{csa_rest:.9g}", "comp": "0", "en": "0"}
+    sources = []
+    for name, rows in points.items():
+        scale = "v(vdd) * " if name in ("comp", "en") else ""
+        text = "\n".join(f"+ {t:.9g} {v:.6g}" for t, v in rows)
+        sources.append(f"vs_{name} s_{name} 0 pwl(\n{text}\n+ )\n"
+                       f"b{name} {name} 0 v = {levels[name]} + {scale}v(s_{name})")
+    return head("model fit: baseline holder's track-and-hold, trigger, stretch, bound and injection",
+                header, netlist) + f"""
+{reference(rep)}
+xhold in trig comp en out ib_buffer vdd vss ec_blh_hold
+* the buffer's bias line: its ten 1/2 nmos units
+{units}
+* the buffer's input (its level shifter's gate) and the wire to it
+cbuf out vss 50f
+cw_blhin out vss 0.02p
+cw_vbl vbl vss 0.3p
+cw_vblp vblp vss 0.1p
+vpd pd 0 0
+{chr(10).join(sources)}
+.control
+save v(in) v(trig) v(comp) v(en) v(out) v(xhold.hold)
+tran 0.1n {HOLD_STOP:.6g} 0 0.5n
+wrdata hold.dat v(in) v(trig) v(comp) v(en) v(out) v(xhold.hold)
 .endc
 .end
 """
@@ -297,9 +410,9 @@ itrain 0 in pulse(0 {peak:.6g} {TRAIN_FIRST:.6g} 1n 1n 1p {period:.6g})
 istop 0 in pulse(0 {-peak:.6g} {stop_pulses:.6g} 1n 1n 1p {period:.6g})
 .options klu
 .control
-save v(sh_out) v(blh) v(vbl)
+save v(sh_out) v(blh) v(vbl) v(blh_in)
 tran 1n {stop:.6g} 0 5n
-wrdata {name}.dat v(sh_out) v(blh) v(vbl)
+wrdata {name}.dat v(sh_out) v(blh) v(vbl) v(blh_in)
 .endc
 .end
 """

@@ -4,9 +4,9 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
-from measure.waveform import MeasureError, at, crossings
+from measure.waveform import MeasureError, at, crossings, load
 
-from .blocks import Comparator, Csa, OutputNoise, Shaper, SlewBuffer, Transconductor, TrimDac
+from .blocks import Comparator, Csa, Hold, OutputNoise, Shaper, SlewBuffer, Transconductor, TrimDac
 from .chain import triangle_charge
 
 NS = 1e-9
@@ -250,3 +250,123 @@ def output_noise(freq, density):
     if freq.size < 20 or np.any(np.diff(freq) <= 0) or not np.all(np.isfinite(density)) or np.any(density <= 0):
         raise FitError("the output noise spectrum is missing, too short or not positive")
     return OutputNoise(freq.tolist(), density.tolist())
+
+
+HOLD_NAMES = ["in", "trig", "comp", "en", "out", "hold"]
+
+
+def load_hold(path):
+    """The hold deck's record: time and its waveforms by name; a missing or unreadable one fails."""
+    try:
+        return load(path, HOLD_NAMES)
+    except MeasureError as error:
+        raise FitError(f"hold deck: {error}") from error
+
+
+def hold_edges(time, hold, half, start, stop):
+    """Times the hold rises and falls between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 5:
+        raise FitError(f"the hold record has too few samples between {start:g} and {stop:g} s")
+    return crossings(time[inside], hold[inside], half, "rise"), crossings(time[inside], hold[inside], half, "fall")
+
+
+def fit_hold(time, wave, vdd, pulse_time, pulse_fall, track, pulse, dip, stuck, frozen, lone, falls, disabled):
+    """Track-and-hold from its deck (the events as decks.HOLD_* gives them; the 100 fC pulse's
+    fall below the csa's rest as sent). The threshold lies between the largest fall that did not
+    hold and the smallest that did; the latency runs from the 100 fC fall crossing it to the hold;
+    the stretch from the comparator's fall to the hold's; the bound is the hold under a comparator
+    stuck high; the track time constant is where the held side reaches 1 - 1/e of a step of the
+    shaper's output. The held error is the held side mid-hold less its value before, with the
+    shaper's own pulse at its input (what of its early dip reaches the held side, and the switch's
+    injection); the release is the step of the held side as the hold ends, read 10 ns after it on
+    its track lag, with the shaper's output at rest."""
+    half = vdd / 2
+    hold, out = wave["hold"], wave["out"]
+    if not (np.all(np.isfinite(hold)) and np.all(np.isfinite(out))):
+        raise FitError("the hold record is not finite")
+
+    # threshold: the falls that held, from the first that did
+    first, period, sizes = falls
+    fired = []
+    for k in range(len(sizes)):
+        start = first + k * period
+        fired.append(hold_edges(time, hold, half, start, start + period - 50 * NS)[0].size > 0)
+    if not any(fired):
+        raise FitError(f"no fall up to {max(sizes) * 1e3:g} mV started a hold")
+    if all(fired):
+        raise FitError(f"the smallest fall, {min(sizes) * 1e3:g} mV, started a hold")
+    lowest = fired.index(True)
+    if not all(fired[lowest:]):
+        raise FitError(f"the falls that held are not all those over one size: {fired}")
+    threshold = (sizes[lowest - 1] + sizes[lowest]) / 2
+
+    # latency: from the 100 fC fall crossing the threshold
+    start, on, off = pulse
+    fall = np.asarray(pulse_fall, dtype=float) - pulse_fall[0]
+    cross = crossings(np.asarray(pulse_time, dtype=float), fall, threshold, "rise")
+    if cross.size == 0:
+        raise FitError(f"the 100 fC fall ({np.max(fall) * 1e3:.3g} mV) does not reach the threshold")
+    rises, drops = hold_edges(time, hold, half, start - 50 * NS, start + off + 200 * NS)
+    if rises.size != 1 or drops.size != 1 or not drops[0] > rises[0]:
+        raise FitError(f"the 100 fC pulse gave {rises.size} holds and {drops.size} releases, expected one each")
+    latency = float(rises[0] - start - cross[0])
+    if not 0 < latency < on:
+        raise FitError(f"the hold began {latency / NS:.3g} ns after the fall crossed its threshold")
+    stretch = float(drops[0] - start - off)
+    if not stretch > 0:
+        raise FitError(f"the hold ended {-stretch / NS:.3g} ns before the comparator fell")
+    middle = (rises[0] + start + off) / 2
+    injection = at(time, out, middle) - at(time, out, start - 10 * NS)
+
+    # held error: the same with the shaper's pulse at the input
+    start, on, off = dip
+    rises, drops = hold_edges(time, hold, half, start - 50 * NS, start + off + 200 * NS)
+    if rises.size != 1 or drops.size != 1 or not drops[0] > rises[0]:
+        raise FitError(f"the 100 fC pulse with the shaper's output gave {rises.size} holds and {drops.size} releases, "
+                       "expected one each")
+    error = at(time, out, (rises[0] + start + off) / 2) - at(time, out, start - 10 * NS)
+
+    # bound: the comparator stuck high; the held side stays while the shaper's output steps up
+    start, on, stop = stuck
+    rises, drops = hold_edges(time, hold, half, start - 50 * NS, stop - 10 * NS)
+    if rises.size != 1 or drops.size != 1 or not drops[0] > rises[0]:
+        raise FitError(f"under a stuck comparator the hold rose {rises.size} and fell {drops.size} times, "
+                       "expected once each before it fell")
+    bound = float(drops[0] - rises[0])
+    up, back, size = frozen
+    if not (rises[0] < up and drops[0] > up + 50 * NS):
+        raise FitError("the hold under a stuck comparator ended before the shaper's output stepped")
+    moved = at(time, out, drops[0] - 5 * NS) - at(time, out, up - 1 * NS)
+    if abs(moved) > 0.1 * abs(size):
+        raise FitError(f"holding, the buffer's input moved {moved * 1e3:.3g} mV for a {size * 1e3:g} mV step")
+
+    # the comparator alone, and not counting: no hold
+    start, length = lone
+    if hold_edges(time, hold, half, start - 10 * NS, start + length + 200 * NS)[0].size:
+        raise FitError("the comparator alone started a hold")
+    stop, start = disabled
+    if hold_edges(time, hold, half, stop + 10 * NS, time[-1])[0].size:
+        raise FitError("a hold began while not counting")
+
+    # track: the held side after a step of the shaper's output
+    up, back, size = track
+    if np.any(hold[(time > up - 50 * NS) & (time < back)] > half):
+        raise FitError("the hold was on while tracking")
+    before = at(time, out, up - 1 * NS)
+    after = at(time, out, back - 1 * NS)
+    if not abs(after - before - size) < 0.1 * abs(size):
+        raise FitError(f"tracking, the buffer's input moved {(after - before) * 1e3:.3g} mV "
+                       f"for a {size * 1e3:g} mV step")
+    reached = crossings(time, out, before + (after - before) * (1 - math.exp(-1)), "rise" if size > 0 else "fall")
+    reached = reached[(reached > up) & (reached < back)]
+    if reached.size == 0:
+        raise FitError("tracking, the buffer's input never reached 1 - 1/e of the step")
+    tau_track = float(reached[0] - up - 0.5 * NS)
+
+    # release: the 100 fC pulse's hold ending, with the shaper's output at its rest
+    start, on, off = pulse
+    ended = start + off + stretch
+    rest = at(time, out, start - 10 * NS)
+    release = (at(time, out, ended + 10 * NS) - rest) * math.exp(10 * NS / tau_track) - injection
+    return Hold(float(threshold), latency, stretch, bound, tau_track, float(error), float(release))

@@ -5,17 +5,21 @@ import pytest
 
 from measure.waveform import MeasureError
 from model import decks, spice
-from model.blocks import Comparator, Csa, OutputNoise, Shaper, SlewBuffer, Transconductor, TrimDac
+from model.blocks import Comparator, Csa, Hold, OutputNoise, Shaper, SlewBuffer, Transconductor, TrimDac
 from model.chain import Chain, triangle_charge
-from model.fit import (FitError, buffer_response, fit_buffer, fit_comparator, fit_csa, fit_transconductor,
-                       output_noise)
+from model.fit import (FitError, buffer_response, fit_buffer, fit_comparator, fit_csa, fit_hold, fit_transconductor,
+                       load_hold, output_noise)
 
 NS = 1e-9
 US = 1e-6
 FC = 1e-15
 
 
-def chain_with(csa=None, shaper=None, buffer=None, gm=None):
+HOLD = Hold(threshold=37e-3, latency=1.8 * NS, stretch=29 * NS, bound=400 * NS, tau_track=50 * NS, error=0.1e-3,
+            release=0.8e-3)
+
+
+def chain_with(csa=None, shaper=None, buffer=None, gm=None, hold=HOLD):
     csa = csa or Csa(cf=0.34e-12, tau_decay=12 * NS, tau_rise=1 * NS, rest=0.57, floor=0.14)
     shaper = shaper or Shaper(gain=1.0, transresistance=6.8e3, tau_shape=8 * NS, tau_filter=2 * NS, base=0.57,
                               swing=1.05)
@@ -23,7 +27,8 @@ def chain_with(csa=None, shaper=None, buffer=None, gm=None):
                                   slew_down=55e3, dump=0.5e-3, offset=0.7e-3)
     gm = gm or Transconductor(rate=150.0, offset=0.0, low=-5e-6, high=12e-6)
     noise = OutputNoise([1e3, 1e9], [1e-7, 1e-7])
-    return Chain(csa, shaper, buffer, gm, Comparator(0.1e-3, 0.3e-3, 0.15e-3, 7 * NS), TrimDac(0.55e-3), noise, 0.57)
+    return Chain(csa, shaper, buffer, gm, Comparator(0.1e-3, 0.3e-3, 0.15e-3, 7 * NS), TrimDac(0.55e-3), noise, 0.57,
+                 hold)
 
 
 # known answers
@@ -220,6 +225,236 @@ def test_parameters_survive_a_round_trip(tmp_path):
     chain.save(tmp_path / "model.json")
     again = Chain.load(tmp_path / "model.json")
     assert again.to_dict() == chain.to_dict()
+    assert again.hold == HOLD
+
+
+def test_parameters_saved_before_the_hold_still_load(tmp_path):
+    data = chain_with(hold=None).to_dict()
+    del data["hold"]
+    again = Chain.from_dict(data)
+    assert again.hold is None
+    # without a hold the buffer sees the shaper's output
+    _, shaped, seen, _, _ = again.run([1 * US], [100 * FC], 1.5 * US)
+    assert np.array_equal(shaped, seen)
+
+
+# the track-and-hold
+
+def hold_run(hold, signal, trigger, comp, dt, seen=0.0):
+    """The buffer's input and whether the hold is on, step by step."""
+    state, inputs, holding = Hold.REST, [], []
+    for value, fired, high in zip(signal, trigger, comp):
+        seen, state = hold.step(seen, value, fired, high, dt, state)
+        inputs.append(seen)
+        holding.append(state[3])
+    return np.array(inputs), np.array(holding)
+
+
+def runs_of(holding):
+    """(first step, length) of each run of True."""
+    edges = np.diff(np.concatenate([[0], holding.astype(int), [0]]))
+    starts, ends = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0]
+    return list(zip(starts.tolist(), (ends - starts).tolist()))
+
+
+def test_trigger_fires_over_its_threshold_and_not_below_latency_later():
+    dt = 0.1 * NS
+    fall = np.zeros(200)
+    fall[50:60] = HOLD.threshold * 0.999
+    fall[100:110] = HOLD.threshold * 1.001
+    fired, left = HOLD.triggered(fall, dt)
+    late = int(round(HOLD.latency / dt))
+    assert np.array_equal(np.nonzero(fired)[0], np.arange(100, 110) + late)
+    # across two pieces it is the same
+    first, carry = HOLD.triggered(fall[:105], dt)
+    second, _ = HOLD.triggered(fall[105:], dt, carry)
+    assert np.array_equal(np.concatenate([first, second]), fired)
+
+
+def test_a_pulse_triggers_over_the_threshold_charge_and_not_below():
+    chain = chain_with()
+    dt = 0.05 * NS
+    # the csa's peak fall for 1 fC, then the charges just over and under the threshold
+    deposit = triangle_charge([5 * NS], [1 * FC], dt, 4000)
+    per_fc = chain.front_end(deposit, dt)[1].max()
+    for share, fires in ((1.02, True), (0.98, False)):
+        deposit = triangle_charge([5 * NS], [share * HOLD.threshold / per_fc * FC], dt, 4000)
+        trigger, _ = chain.trigger(chain.front_end(deposit, dt)[1], dt, 1)
+        assert trigger.any() == fires
+
+
+def test_hold_freezes_the_input_for_its_length_then_tracks():
+    dt = 0.1 * NS
+    steps = 3000
+    # the shaper's output sits at 5 mV, then jumps to 50 mV just after a one-step trigger at 100 ns
+    signal = np.where(np.arange(steps) > 1001, 50e-3, 5e-3)
+    trigger = np.arange(steps) == 1000
+    seen, holding = hold_run(HOLD, signal, trigger, np.zeros(steps, bool), dt, seen=5e-3)
+    (start, length), = runs_of(holding)
+    assert start == 1000
+    # the trigger's one step, then the stretch
+    assert length * dt == pytest.approx(dt + HOLD.stretch, abs=1.01 * dt)
+    assert np.allclose(seen[start:start + length], 5e-3 + HOLD.error, rtol=0, atol=1e-12)
+    # the release step, then a lag of tau_track towards 50 mV
+    released = 5e-3 + HOLD.error + HOLD.release
+    assert seen[start + length] == pytest.approx(released, rel=1e-12)
+    after = start + length + int(round(HOLD.tau_track / dt))
+    expected = 50e-3 + (released - 50e-3) * math.exp(-(after - start - length) * dt / HOLD.tau_track)
+    assert seen[after] == pytest.approx(expected, rel=1e-9)
+
+
+def test_comparator_extends_a_hold_for_the_stretch_after_it_falls():
+    dt = 0.1 * NS
+    steps = 3000
+    trigger = (np.arange(steps) >= 100) & (np.arange(steps) < 120)
+    comp = (np.arange(steps) >= 150) & (np.arange(steps) < 800)
+    _, holding = hold_run(HOLD, np.zeros(steps), trigger, comp, dt)
+    (start, length), = runs_of(holding)
+    assert start == 100
+    assert (start + length) * dt == pytest.approx(800 * dt + HOLD.stretch, abs=1.01 * dt)
+
+
+def test_comparator_alone_starts_no_hold():
+    dt = 0.1 * NS
+    steps = 3000
+    comp = (np.arange(steps) >= 100) & (np.arange(steps) < 800)
+    seen, holding = hold_run(HOLD, np.full(steps, 20e-3), np.zeros(steps, bool), comp, dt)
+    assert not holding.any()
+    # the buffer sees the whole pulse, through the track's lag
+    assert seen[-1] == pytest.approx(20e-3 * (1 - math.exp(-steps * dt / HOLD.tau_track)), rel=1e-9)
+
+
+def test_bound_ends_a_long_hold_until_the_stretched_hold_ends():
+    dt = 0.2 * NS
+    steps = 10000
+    k = np.arange(steps)
+    # a trigger, the comparator stuck high to 1.2 us, then a second trigger at 1.5 us
+    trigger = ((k >= 100) & (k < 110)) | ((k >= 7500) & (k < 7510))
+    comp = (k >= 105) & (k < 6000)
+    _, holding = hold_run(HOLD, np.zeros(steps), trigger, comp, dt)
+    (first, length), (second, again) = runs_of(holding)
+    assert first == 100 and length * dt == pytest.approx(HOLD.bound, abs=1.01 * dt)
+    # the bound counts from the second hold's start: a full hold after the stretched one ended
+    assert second == 7500
+    assert again * dt == pytest.approx(10 * dt + HOLD.stretch, abs=1.01 * dt)
+
+
+def test_holds_that_follow_closely_are_bounded_as_one():
+    dt = 0.2 * NS
+    steps = 10000
+    k = np.arange(steps)
+    # a trigger every 100 ns and the comparator high 80 ns after each: the stretched hold never ends
+    trigger = (k % 500) < 10
+    comp = (k % 500) < 400
+    _, holding = hold_run(HOLD, np.zeros(steps), trigger, comp, dt)
+    (first, length), = runs_of(holding)
+    assert first == 0 and length * dt == pytest.approx(HOLD.bound, abs=1.01 * dt)
+
+
+def test_chain_holds_the_buffer_input_through_a_large_pulse():
+    chain = chain_with()
+    time, shaped, seen, _, _ = chain.run([1 * US], [100 * FC], 1.4 * US)
+    base = chain.rest_level()
+    peak = int(np.argmax(shaped))
+    assert shaped[peak] - base > 0.05
+    # from the trigger until after the peak the buffer sees one level, what reached it before
+    # (the model's shaper moves at once; the circuit's 5 ns later) plus the error
+    inside = (time > 1 * US + 5 * NS) & (time < time[peak] + 20 * NS)
+    assert np.ptp(seen[inside]) == 0
+    assert abs(seen[inside][0] - base - HOLD.error) < 0.5e-3
+    # without the hold it climbs on the pulse
+    _, _, unheld, _, _ = chain_with(hold=None).run([1 * US], [100 * FC], 1.4 * US)
+    assert np.max(unheld[inside] - base) > 0.05
+
+
+def hold_record(hold, vdd=1.8, dt=0.2 * NS):
+    """A hold deck's record as the hold model gives it: the stimulus of decks.hold_stimulus, the
+    buffer's input (out) and the hold (vdd while on)."""
+    pulse_time = decks.hold_pulse_grid()
+    pulse_fall = 0.24 * (1 - np.exp(-pulse_time / (1 * NS))) * np.exp(-pulse_time / (12 * NS))
+    # the shaper's output 10 ns late, after the hold has begun
+    late = np.clip(pulse_time - 10 * NS, 0, None) / (8 * NS)
+    pulse_rise = 0.1 * late ** 2 * np.exp(2 - late)
+    points = decks.hold_stimulus(pulse_time, pulse_fall, pulse_rise)
+    time = np.arange(0, decks.HOLD_STOP, dt)
+    wave = {name: np.interp(time, *np.array(rows).T) for name, rows in points.items()}
+    trigger, _ = hold.triggered(-wave["trig"], dt)
+    counting = wave["en"] > 0.5
+    state, seen, out, on = Hold.REST, 0.0, [], []
+    for k in range(time.size):
+        fired, high = trigger[k] and counting[k], wave["comp"][k] > 0.5 and counting[k]
+        seen, state = hold.step(seen, wave["in"][k], fired, high, dt, state)
+        out.append(seen)
+        on.append(vdd if state[3] else 0.0)
+    record = {"in": 0.57 + wave["in"], "trig": 0.57 - wave["trig"], "comp": vdd * wave["comp"], "en": vdd * wave["en"],
+              "out": 0.57 + np.array(out), "hold": np.array(on)}
+    return time, record, pulse_time, pulse_fall
+
+
+def fit_record(time, record, pulse_time, pulse_fall):
+    return fit_hold(time, record, 1.8, pulse_time, pulse_fall, decks.HOLD_TRACK, decks.HOLD_PULSE, decks.HOLD_DIP,
+                    decks.HOLD_STUCK, decks.HOLD_FROZEN, decks.HOLD_LONE, decks.HOLD_FALLS, decks.HOLD_DISABLED)
+
+
+@pytest.fixture(scope="module")
+def hold_deck_record():
+    return hold_record(HOLD)
+
+
+def test_hold_fit_recovers_its_parameters(hold_deck_record):
+    fitted = fit_record(*hold_deck_record)
+    # the falls are 2 mV apart
+    assert fitted.threshold == pytest.approx(HOLD.threshold, abs=1e-3)
+    assert fitted.latency == pytest.approx(HOLD.latency, abs=0.5 * NS)
+    assert fitted.stretch == pytest.approx(HOLD.stretch, abs=0.5 * NS)
+    assert fitted.bound == pytest.approx(HOLD.bound, abs=0.5 * NS)
+    assert fitted.tau_track == pytest.approx(HOLD.tau_track, rel=0.02)
+    assert fitted.error == pytest.approx(HOLD.error, abs=1e-6)
+    assert fitted.release == pytest.approx(HOLD.release, abs=0.02e-3)
+
+
+# missing or garbled results
+
+def test_missing_hold_record_fails(tmp_path):
+    with pytest.raises(FitError):
+        load_hold(str(tmp_path / "hold.dat"))
+
+
+def test_hold_record_with_a_column_missing_fails(tmp_path):
+    path = tmp_path / "hold.dat"
+    np.savetxt(path, np.zeros((10, 10)))
+    with pytest.raises(FitError):
+        load_hold(str(path))
+
+
+@pytest.mark.parametrize("garble", ["never", "always", "lone", "nan", "unfrozen"])
+def test_garbled_hold_record_fails(hold_deck_record, garble):
+    time, record, pulse_time, pulse_fall = hold_deck_record
+    record = dict(record)
+    if garble == "never":
+        record["hold"] = np.zeros(time.size)
+    elif garble == "always":
+        record["hold"] = np.full(time.size, 1.8)
+    elif garble == "lone":
+        start, length = decks.HOLD_LONE
+        record["hold"] = np.where((time > start) & (time < start + length), 1.8, record["hold"])
+    elif garble == "nan":
+        record["out"] = np.where(time > 2 * US, np.nan, record["out"])
+    elif garble == "unfrozen":
+        record["out"] = record["in"]
+    with pytest.raises(FitError):
+        fit_record(time, record, pulse_time, pulse_fall)
+
+
+def test_falls_that_held_out_of_order_fail(hold_deck_record):
+    time, record, pulse_time, pulse_fall = hold_deck_record
+    record = dict(record)
+    first, period, falls = decks.HOLD_FALLS
+    # a 8 mV fall that held, with those up to the threshold quiet
+    start = first + 2 * period
+    record["hold"] = np.where((time > start + 5 * NS) & (time < start + 40 * NS), 1.8, record["hold"])
+    with pytest.raises(FitError):
+        fit_record(time, record, pulse_time, pulse_fall)
 
 
 # missing or garbled results

@@ -6,7 +6,10 @@ SiPM or photomultiplier pulse on a 5 pF detector, a CR-RC shaper forms a pulse o
 peaking time, and a continuous-time comparator counts every pulse above a threshold set 2 fC over
 the baseline. A baseline holder keeps the shaper's DC level at vbl under trains of large pulses:
 a slew-rate-limited buffer follows the baseline but not the pulses, and a transconductor feeds its
-difference from vbl back into the shaper's summing node. A 16-bit event counter keeps the count of
+difference from vbl back into the shaper's summing node. A track-and-hold at the buffer's input,
+opened by a trigger on the charge amplifier's output, which leads the shaper's output by about
+5 ns, keeps pulses over about 20 to 30 fC of either sign out of the buffer, so the baseline does not
+move under trains of large pulses. A 16-bit event counter keeps the count of
 each frame. At every release from power-down a wake sequencer starts the bias, settles the
 baseline loop and runs a successive-approximation search that trims the comparator's offset with a
 6-bit current-steering DAC, so the channel can be duty-cycled between frames.

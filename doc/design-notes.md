@@ -146,7 +146,7 @@ constant, which the model's buffer treats as independent. With that time constan
 down current to the power -0.68 (fitted on this one run) the model gives 4.32 mV. Sweeps and
 records on the model must tie the two before they are used to size the buffer.
 
-**What remains: a gated holder with a delay at its input.** The only change the model passes at
+**A gated holder with a delay at its input (reviewed, not built).** The only change the model passes at
 every corner isolates C_L while the comparator is high (its output plus 2 ns), keeps the gain
 stage's own loop closed, delays the buffer's input by 8 to 12 ns so the dump and the first climb
 do not reach C_L before the gate shuts (G1), and releases the gate after at most 200 ns: 0.29 to
@@ -162,6 +162,48 @@ ss. A track-and-hold on the delayed input, with C_L left connected and the relea
 after the comparator falls, gave 0.008 to 0.025 mV a pulse there; it needs a delay that meets its
 time-domain requirement without slowing the shaper's output (D5, D6), the gate in the model (G3),
 and a transistor prototype before it is built.
+
+**Fifth attempt, built: a track-and-hold at the buffer's input, opened by a trigger on the CSA's
+output (ec_blh_hold).** No delay line meets the gated holder's need: ideal Bessel delays of order 2
+to 5 and 10 to 16 ns, run on the shaper's 100 fC pulse, still let 2 to 33 mV reach the buffer by
+the time the comparator can act (numerical study on the parked channel's pulses, tt, ss, ff). But
+the CSA's output leads the shaper's output by about 5 ns: it has fallen 20 mV 1.4 to 1.6 ns after a
+100 fC charge arrives, and the shaper's output first rises 0.2 mV at 6.4 to 7.9 ns. A trigger on the
+CSA's output therefore opens a switch between the shaper's output and the buffer before the pulse
+reaches it; the comparator keeps it open while it is high, a 30 ns stretch lets the tail pass, and a
+400 ns bound keeps a stuck comparator from freezing the loop. A second trigger holds negative
+pulses out too. The block is schematic; the drawn buffer is unchanged. It went to a design review
+first (H1 to H7 in the review table). The shift after the 100 fC train fell from 3.77, 5.67 and
+2.86 mV to 0.066, 0.24 and 0.12 mV at tt, ss and ff, and count_after_burst is met at every corner
+(train bench, schematic hold and the drawn core extracted, runs of this change before the CI run
+the README names). Failures met on the way:
+- The first track-and-hold, 20 kOhm into 0.5 pF on each side of the switch, took 5 % off the gain
+  and put 3 % on the enc (1413.8 to 1452.5 e- at tt, 85 C): the shaper's 1.1 kOhm output filter
+  drove the branch. 100 kOhm into 0.4 pF, with nothing on the near side, sees over 120 kOhm at
+  5 MHz: enc 1485.8 e- at ss, 85 C against 1473 before (noise bench), gain 0.970 to 1.118 at ss.
+- Equal capacitors on both sides (for an even split of the switch's charge) kept the pulse's residue
+  on the near side through 200 kOhm: 4.5 mV there at the release, shared into the held side (hold
+  block deck, tt). The near side has no capacitor now.
+- The shaper's output dips 4 to 8 mV 1.5 to 5 ns after the charge, before the trigger can act; the
+  hold keeps what of it passed the low-pass (-0.03 to -0.5 mV, shorter low-passes more).
+- A pmos trigger against a 2:1 load took its threshold from its channel-length modulation: 10 mV at
+  ff, 45 at tt, 80 at ss. A cascode holds its drain where its replica's is; with a 1.5:1 load the
+  threshold is 45 to 70 mV of the CSA's fall (about 19 to 29 fC) at every corner. An nmos pair with
+  a 2:1 offset was too slow near its threshold (over 80 mV, 4 to 5 ns late).
+- The coupling's undershoot after a -100 fC pulse came within 17 mV of the threshold with a 50 ns
+  coupling (review H1); 2 MOhm and 0.2 pF make it about 0.5 us.
+- With the hold's 45 ns low-pass, a -100 fC pulse lifted the baseline 2.4 to 3.4 mV for about 1 us,
+  over the threshold, and one 4 fC pulse was lost at tt and ff (train). A second trigger on a rise
+  of the CSA's output now holds negative pulses for 100 ns after it ends; count is 0 at every corner.
+- With a dummy on the held side only, each release left half the switch's charge on the held node,
+  0.4 to 1.4 mV (model fit of the hold). A dummy on each side leaves 0.005 to 0.32 mV.
+- The injection and release rows were first written at 0.3 mV before their budget; the budget is
+  0.5 mV each (held for about 0.6 of each 200 ns period, 0.5 mV is 0.3 mV of the 0.8 mV shift the
+  count allows), and ss and ff give 0.22 to 0.34 mV (hold bench).
+- The 10 MHz shift (a stretch row) rose from 18.7 and 26.5 mV to 31.6 and 36.8 mV at tt and ss:
+  at 10 MHz the stretched holds merge, the bound trips after 400 ns, and the buffer then tracks the
+  rest of the train through the 45 ns low-pass, which it climbs on further than on the shaper's
+  output itself. With the positive trigger alone the train read 8.3 and 26.8 mV.
 
 **Offset sizing against the climb.** A per-device sensitivity of the offset (each device's
 delvto moved by 1 mV at the operating point) times the kit's mismatch per area gives the offset
@@ -421,8 +463,12 @@ ss,ss_hot,ff_low_supply,ss_rc_low,ff_rc_high`, schematic, commit of this entry's
 | comparator: pulse excess at tau 10 ns (mV), hysteresis (mV) | 0.10, 0.12 | 0.11, 0.13 | 0.14, 0.15 | 0.09, 0.12 | 0.13, 0.16 |
 | buffer: up slew over 16 samples (V/us) | 0.0047-0.0070 | 0.0054-0.0073 | 0.0079-0.0103 | 0.0060-0.0088 | 0.0079-0.0099 |
 | buffer: offset, sigma of 16 samples (mV) | 3.14 | 3.18 | 3.20 | 3.21 | 3.12 |
+| hold: latency (ns), stretch (ns), threshold (mV of the CSA's fall) | 2.37, 33.6, 50 | 2.50, 33.5, 60 | 2.06, 22.6, 45 | 2.33, 25.1, 50 | 1.90, 36.0, 45 |
+| hold: injection, release (mV), bound (ns) | 0.22, 0.32, 424 | 0.21, 0.22, 439 | 0.29, 0.13, 324 | 0.30, 0.44, 330 | 0.26, 0.005, 483 |
 
-Every block works at every crossing. Two figures move with the passives against the
+Every block works at every crossing (the hold's row added with the track-and-hold: `signoff sim
+signoff/local/blocks.toml hold --corner C --samples 0`, and the ss column from the channel's hold
+bench). Two figures move with the passives against the
 transistors and need the channel to be run there. The comparator's step follows the resistors
 of the trim DAC's replica and of the first-stage loads, so at ss with low R and C the half-range
 falls to 13.6 mV, below the 15.7 mV budget the trim range was planned on. The shaper's gain
@@ -463,6 +509,17 @@ row's corner from short decks of the blocks that include `$SIGNOFF_HEADER` and
 `$SIGNOFF_NETLIST`, so the drawn cells are their extracted netlists, then runs the 100 fC train at
 5 and 10 MHz both on the model and on the channel's analog blocks with the logic held at its RUN
 levels, started from the operating point.
+
+**The model knows the track-and-hold.** A `Hold` block (trigger on the CSA's fall with its
+latency, the comparator's extension, stretch, bound, the 45 ns track and the held and release
+errors) sits between the shaper's output and the buffer, fitted from a deck of ec_blh_hold alone on
+the buffer's bias line, fed the CSA's and the shaper's own 100 fC pulses. At tt the model's shift
+after the 100 fC train is within 0.136 mV of the transistors' (model bench of this change). What it
+leaves out: the negative trigger (no train of the model bench has a negative pulse), the trigger's
+coupling (its threshold is fitted as a fall), the shaper's early dip (the held error is read from
+the deck fed the real pulse), and at 10 MHz the merging of holds is a knife edge that the model's
+shaper tail, a few ns longer than the real one, decides differently at ss (38.4 against 21.8 mV in
+the first fit).
 
 **The buffer needed more than its two slews.** A buffer of an up slew, a down slew and one linear
 time constant gave 83 mV of baseline shift at 10 MHz against 18.7 mV on transistors (model bench,
