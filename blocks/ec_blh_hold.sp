@@ -94,13 +94,23 @@ xpl3 dn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xtnxn tnx dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xtnxp tnx dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
-* the negative trigger starts nothing while a positive hold is on: under 100 fC pulses at 10 MHz
-* the coupling follows csa_out's mean, and between pulses csa_out then reads as a rise (the 10 MHz
-* shift rose from 8.3 to 31.6 mV at tt, train)
+* the negative trigger starts nothing within about 300 ns of a positive hold: under 100 fC pulses
+* the coupling follows csa_out's mean, and between pulses csa_out then reads as a rise. blanked only
+* while a positive hold was on, it merged the holds at 10 MHz, the bound ended them, and the shift
+* rose to 31.6 mV at tt; with no negative trigger it was 0.88 mV (train). w charges at 1 uA into
+* 340 fF once the positive hold ends and falls at once while it is on; qt is high once w is up
+xpw w1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1 w hs w1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xsw2 w hs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xcw w vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xiwn wb w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+xiwp wb w vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xiqn qt wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+xiqp qt wb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xrnb1 rnb tnx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xrnb2 rnb hsb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xrnb2 rnb qt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xrnb3 rnb tnx rnn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
-xrnb4 rnn hsb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
+xrnb4 rnn qt vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xrawnn rawn rnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xrawnp rawn rnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 * negative stretch: the comparator does not see a negative pulse, so the hold lasts 100 ns after the

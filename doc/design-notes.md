@@ -174,8 +174,9 @@ reaches it; the comparator keeps it open while it is high, a 30 ns stretch lets 
 400 ns bound keeps a stuck comparator from freezing the loop. A second trigger holds negative
 pulses out too. The block is schematic; the drawn buffer is unchanged. It went to a design review
 first (H1 to H7 in the review table). The shift after the 100 fC train fell from 3.77, 5.67 and
-2.86 mV to 0.066, 0.24 and 0.12 mV at tt, ss and ff, and count_after_burst is met at every corner
-(train bench, schematic hold and the drawn core extracted, runs of this change before the CI run
+2.86 mV to 0.13, 0.12 and 0.30 mV at tt, ss and ff, count_after_burst and count are met at every
+corner, and the 10 MHz shift is 1.2, 10.6 and 2.1 mV against 18.7, 26.5 and 13 mV (train bench,
+schematic hold and the drawn core extracted, runs of the block as committed, before the CI run
 the README names). Failures met on the way:
 - The first track-and-hold, 20 kOhm into 0.5 pF on each side of the switch, took 5 % off the gain
   and put 3 % on the enc (1413.8 to 1452.5 e- at tt, 85 C): the shaper's 1.1 kOhm output filter
@@ -200,10 +201,14 @@ the README names). Failures met on the way:
 - The injection and release rows were first written at 0.3 mV before their budget; the budget is
   0.5 mV each (held for about 0.6 of each 200 ns period, 0.5 mV is 0.3 mV of the 0.8 mV shift the
   count allows), and ss and ff give 0.22 to 0.34 mV (hold bench).
-- The 10 MHz shift (a stretch row) rose from 18.7 and 26.5 mV to 31.6 and 36.8 mV at tt and ss:
-  at 10 MHz the stretched holds merge, the bound trips after 400 ns, and the buffer then tracks the
-  rest of the train through the 45 ns low-pass, which it climbs on further than on the shaper's
-  output itself. With the positive trigger alone the train read 8.3 and 26.8 mV.
+- With the negative trigger blanked only while a positive hold was on, the 10 MHz shift (a stretch
+  row) rose from 18.7 and 26.5 mV (before the block) to 31.6 and 36.8 mV at tt and ss: under 100 fC
+  pulses the negative trigger's coupling follows csa_out's mean, so between pulses csa_out reads as
+  a rise, the negative holds joined the positive ones, the 400 ns bound ended them, and the buffer
+  then tracked the rest of the train. With the negative trigger disconnected the train read
+  0.88 mV at tt but lost the 4 fC pulse after the -100 fC one. The negative trigger now starts
+  nothing within about 300 ns of a positive hold: 1.2, 10.6 and 2.1 mV at tt, ss and ff, and count
+  is 0 (train).
 
 **Offset sizing against the climb.** A per-device sensitivity of the offset (each device's
 delvto moved by 1 mV at the operating point) times the kit's mismatch per area gives the offset
