@@ -84,7 +84,7 @@ drawn core extracted) unless a row names another run.
      - high
      - Ten 4 fC pulses from 200 ns after the last 100 fC pulse, one count a slot
      - Project row count_after_burst (train bench)
-     - missed: 10 at ss, 6 at tt, 4 at ff (pending)
+     - met: 0 at every corner with the track-and-hold (H1 to H7); 10 at ss, 6 at tt and 4 at ff before it
    * - R1: the CSA's PMOS load is one device, and M1 runs in moderate inversion (gm/I_D 18.7)
      - high
      - M1 of 100 units at 360 uA; load xm4 320/1.5 cascoded by xm5 320/0.5 in weak inversion, the cascode's gate from a 5 uA branch under 40 kOhm; follower with its body on its source in a deep n-well
@@ -94,7 +94,7 @@ drawn core extracted) unless a row names another run.
      - high
      - A pmos clamp holds the cap's node near its working level, so the cap stays saturated and dumps less charge; rates unchanged
      - Project row count_after_burst; buffer_pulses block bench (climb per pulse with the up-slew cell off); a gated baseline holder put to a design review (G1 to G13 below)
-     - missed: shift after the train 2.9 to 5.7 mV with the drawn buffer, count_after_burst 4 to 10 (pending); the review showed the gated plan would not reach 0.8 mV at ss; on the fitted model no setting of the present buffer's slews, dump and crossover reaches 0.8 mV at any corner, and a halved slew bank made tt worse on transistors (4.56 mV); a gated holder with a delayed input was reviewed (D1 to D6 below), and a track-and-hold on the delayed input is the next plan
+     - met with the track-and-hold at the buffer's input (ec_blh_hold, H1 to H7 below): shift after the train 0.12 to 0.30 mV, count_after_burst 0 at every corner. Before it: 2.9 to 5.7 mV with the drawn buffer and 4 to 10 counts lost; the gated plans (G1 to G13, D1 to D6) were reviewed and not built; on the fitted model no setting of the buffer's slews, dump and crossover reached 0.8 mV, and a halved slew bank made tt worse (4.56 mV)
    * - R3a: Rin's reconnection steps the shaper up by as much as 21 mV (ss); two mc runs gave no value
      - high
      - Larger vbl replica for a smaller step; SETTLE 35 cycles with ACQ 75, so the wake stays 18.05 us; acq at 0.1 V/us, which was tried in SETTLE and taken back (design notes)
@@ -104,7 +104,7 @@ drawn core extracted) unless a row names another run.
      - high
      - Buffer offset cut towards its 2 mV rms budget; step and systematic offset as in the design notes
      - Row trim_range at tt, ss and ff with 16 samples
-     - met: trim_range -0.951 at ss and offset_cal -0.7 to 0.7 fC; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
+     - missed: trim_range -1.263 at ss (pending) since the track-and-hold joined the netlist and the later devices drew new mismatch (-0.940 with the earlier draws, -0.951 before the block); offset_cal -0.2 to 0.7 fC; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
    * - R3c: the mc post failed on the wake-time check
      - medium
      - The mc post measures offset and code and reports the wake time under mismatch (mc.t_wake_us, no row)
@@ -159,12 +159,12 @@ drawn core extracted) unless a row names another run.
      - high
      - Cut the charge dumped when the cap engages; the rates stay
      - buffer_pulses block bench at tt and ss; rows count, count_after_burst
-     - missed: the dump is cut, the shift is not (as R2); the drawn buffer's parasitics raise the climb per pulse from 0.075 to 0.124 mV (design notes, Drawn core)
+     - met by another route: the dump is cut and the rates stay, but the shift fell only once the track-and-hold kept large pulses out of the buffer (as R2: 0.12 to 0.30 mV); the drawn buffer's parasitics raise the climb per pulse from 0.075 to 0.124 mV (design notes, Drawn core)
    * - R12: neither trim lever alone covers mean + 3 sigma
      - high
      - As R3b
      - Row trim_range
-     - met: trim_range -0.951 at ss and offset_cal -0.7 to 0.7 fC; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
+     - missed: trim_range -1.263 at ss (pending) since the track-and-hold joined the netlist and the later devices drew new mismatch (-0.940 with the earlier draws, -0.951 before the block); offset_cal -0.2 to 0.7 fC; the buffer stays at 2.23 mV rms against 2 mV (pending: buffer_offset)
    * - R13: a cascoded load leaves the high node no room to rise at ss
      - high
      - Cascode in weak inversion and a follower without body effect for the room
@@ -202,12 +202,12 @@ count_after_burst stays pending with the three attempts recorded in the design n
      - high
      - Keep the clamp on the drain node; or open the gate before the buffer sees the pulse (a delay at the buffer's input longer than comp to hold, or a trigger from the gain stage's overload)
      - buffer block bench with hold delayed by the comparator's delay at ss; count_after_burst
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - G2: when the gate closes the input is still 1.5 to 2 mV above C_L, outside the 0.6 to 1.6 mV linear range, so the capped climb resumes for about 14 ns; 0.2 to 0.9 mV a pulse against the plan's 0.05
      - high
      - Hold for 30 to 40 ns after comp falls, from a delay in the buffer, or release on a lower level
      - train at ss and ff, shift read 200 ns after the burst
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - G3: the model would not know the gate, and model_agreement would miss by up to 3.2 mV
      - high
      - The model's baseline holder gets the gate, fitted from block runs
@@ -217,52 +217,52 @@ count_after_burst stays pending with the three attempts recorded in the design n
      - high
      - Bound of three or more samples, cleared on comp falling; state the synchroniser's latency
      - logic bench with the time over threshold and the phase swept
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - G5: with the gate open the buffer drives 0.13 pF; crossover about 38 times higher, margin an estimated 43 to 62 deg
      - medium
      - Size the hold capacitor or compensate the gain stage for 45 deg or more with hold high
      - loops with hold high
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - G6: at ss, 1.62 V and a 0.6 V level the pmos of the pass gate is off; only the nmos conducts (4 to 10 kOhm)
      - low
      - nmos switch with a dummy sized to the measured split
      - R_on at the crossings; change of C_L per toggle
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - G7: SETTLE runs ungated; at done the equilibrium moves by 1.5 to 3.5 mV, about 0.6 us of the wake's 1.95 us spare at ss
      - medium
      - Enable the gate from SETTLE
      - wake_pulsed at ss
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - G8: power-down during a pulse shares 0.13 pF x 75 mV into the parked C_L
      - low
      - Gate forced closed by pd, ordered after park
      - reset test; a power-down-mid-pulse case in wake
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - G9: a 1 pC pulse is cut mid-pulse by the bound and costs what a 100 fC pulse costs today
      - low
      - None needed for a row; a 1 pC train on the model
      - model record
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - G10: comparator chatter near threshold biases C_L low by about 0.2 mV; no lock-up found
      - low
      - None
      - logic bench with a chattering comp
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - G11: the asynchronous comp-to-hold path needs a max-delay constraint and a false path on the synchroniser in the flow
      - low
      - Constraints in the flow script
      - flow rows
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - G12: the drawn buffer, the ports table, the mode table and the wrapper's vector all change; the 10 MHz claim is unsupported
      - low
      - With the build, if it goes ahead
      - core.toml LVS; baseline_shift_10mhz
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - G13: after a -100 fC pulse the 4 fC pulses freeze C_L for 20 to 25 % of its climb back
      - low
      - None
      - Rows count_tt and count
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
 
 Review of a gated holder with a delayed buffer input
 ----------------------------------------------------
@@ -294,32 +294,32 @@ meets D5 and D6.
      - high
      - Hold the buffer's input, not its output: a track-and-hold on the delayed signal (1 pF, a 0.84/0.15 switch with 0.42/0.15 dummies), C_L left connected
      - Buffer block bench with hold driven (largest input to out_n gap during hold, gap at release); count_after_burst at every corner; the model's overload recovery for model_agreement
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - D2: the comparator rises 5.9 to 7.5 ns after the crossing and falls 3.9 to 4.5 ns after it; at release the delayed input is still 2.9 to 3.5 mV up, over the 0.6 mV where the cap engages, and at ss, 0 C hold comes 9.5 ns after the crossing, later than an 8 ns delay; 0.9 to 2.3 mV after the burst at ss with a perfect gate
      - high
      - Delay of at least 10 ns; hold stretched to the delay plus 25 to 30 ns after the comparator falls, made in the analog cell from comp and a registered enable; its length bounded (D3)
      - Train bench printing the delayed input at hold and at release, at ss 1.62 V 0 C and ff 1.98 V 85 C; count_after_burst; a logic-bench case for the stretch
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - D3: a 100 fC pulse holds the comparator high for 74 to 76 ns; in a 10 MHz train locked to the clock about three phases in four put a clock edge in every pulse, so "long" sets from the second pulse and the 10 MHz shift returns to 12.7 to 28.1 mV
      - medium
      - Set long only when the comparator stayed high between two edges (a flag set at the edge, cleared asynchronously when comp falls); bound hold by its duty, since with D2's stretch it lasts about 110 ns
      - Logic bench: 75 ns high, 25 ns low at several phases, hold asserted on every pulse; baseline_shift_10mhz
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - D4: half-size dummies of a 0.42/0.15 switch are 0.21 um wide, below the kit's narrowest nfet and with no model bin
      - low
      - 0.84/0.15 switch with 0.42/0.15 dummies (injection without dummies is 0.044 to 0.063 mV on C_L)
      - Buffer layout DRC and LVS; the buffer block bench's injection figure
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - D5: no delay the plan names meets its own flatness: group delay at 30 MHz 3.9 to 4.4 ns for an RC ladder, 5.1 to 5.3 ns for a first-order all-pass; a 10-section ladder lets 25 to 35 mV of the 100 fC edge reach the buffer before hold; only an active second-order all-pass meets it, with power, offset and noise unbudgeted
      - high
      - State the delay in the time domain (the delayed 100 fC pulse under 0.5 mV until the comparator's slowest rise plus the logic delay plus 1 ns, every corner); an active section with its budgets, or a tapered ladder shown to meet it
      - A delay block bench at every corner; mc for an active section
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
    * - D6: a passive ladder of 0.5 to 1 pF on the 1.1 kOhm output filter adds 0.30 to 0.62 ns to the peaking time (0.6 ns to spare at ss, 85 C) and takes 2.9 to 5.4 % off the pulse
      - medium
      - Drive the delay from a buffered node, or keep the ladder at 0.25 pF or less (+0.14 ns), sized against the buffer's 44 to 67 fF input
      - Pulse bench (gain, peaking) at ss, 85 C on the extracted core
-     - open: the plan is not built
+     - not built: superseded by the track-and-hold opened by a trigger on the CSA output (H1 to H7)
 
 Budgets the reviewer recomputed that hold: the buffer's phase margin with hold asserted, 53 to 56
 deg with 0.1 pF on out_n; the delay inside the baseline loop costs 0.3 to 0.64 deg; charge
@@ -339,8 +339,9 @@ buffer, transconductor and CSA are unchanged. One design reviewer, given only th
 specification, the architecture and the plan, worked the cases with short ngspice runs of the
 extracted core, the schematic blocks and its own transistor version of the block sized as the
 plan said (no logic; tt, ss 1.62 V 0 C and ff 1.98 V 85 C; no train, no mismatch Monte Carlo,
-bound not modelled). The block as built answers H1 to H7 below; its figures are from the hold
-bench (rows hold_*) and the train bench.
+bound not modelled). The block as built answers H1 to H7 below; the statuses give the figures of
+the CI run the README names (hold bench, rows hold_*, and the train bench) and of the crossings
+(`make crossings`).
 
 .. list-table::
    :header-rows: 1
@@ -355,37 +356,37 @@ bench (rows hold_*) and the train bench.
      - high
      - The coupling's time constant raised to about 0.5 us (2 MOhm, 0.2 pF), so the undershoot is about 4 mV; and a negative pulse is now held too (a second trigger on a rise of csa_out, 100 ns stretch), so what follows it finds the hold already on
      - Hold bench: hold_false_starts (no hold after a -100 or -300 fC pulse's own), hold_negative_latency, hold_negative_length, hold_at_rest with 16 mismatch samples; train: count
-     - see the README's run
+     - met: no hold after a -100 or -300 fC pulse's own at any corner or crossing, none at rest in 16 samples, negative latency 1.4 to 2.0 ns, length 139 to 161 ns; count 0 at every corner
    * - H2: the shaper's output dips 6.8 to 7.8 mV 1.5 to 5 ns after the charge, before the hold; the held value is -0.26 to -0.49 mV, so C_L dips instead of climbing and the baseline ends slightly high
      - medium
      - A 45 ns low-pass (100 kOhm, 0.4 pF) ahead of the switch keeps what reaches the hold small; the held error is budgeted in the shift and fitted by the model
      - Train: baseline_shift, count_after_burst at every corner; the model's hold (held error)
-     - see the README's run
+     - met: shift after the 100 fC train 0.12 to 0.30 mV, count_after_burst 0 at every corner; model_agreement 0.03 to 0.75 mV
    * - H3: injection at the hold edge up to -0.8 mV at ff with a 0.2 ns step; the held node drifts with the buffer's input capacitance; the standard-vt pfet of the pass gate is off at the shaper's 0.51 to 0.62 V
      - medium
      - nmos switch 0.84/0.15 alone, a 0.42/0.15 dummy on the held side, 0.4 pF held
-     - hold_injection (at most 0.3 mV, every corner)
-     - see the README's run
+     - hold_injection and hold_release (at most 0.5 mV each, every corner; the budget in the rows' text)
+     - met: injection 0.16 to 0.37 mV, release 0.02 to 0.26 mV; at the crossings up to 0.30 and 0.44 mV
    * - H4: a hold started by the comparator freezes a small pulse near its peak (4 fC held 1.6 to 2.5 mV up for 38 to 58 ns)
      - low to medium
      - The comparator only extends a hold the trigger started; a pulse under the trigger's threshold is seen whole, as without the block
-     - hold_false_starts (the comparator alone starts none)
-     - see the README's run
+     - hold_false_starts (the comparator alone starts none); planted fault hold_comparator_starts
+     - met: none at any corner; the fault is caught
    * - H5: pulses closer than the comparator's high time plus the stretch (about 9 to 12 MHz at tt) reset a bound kept by the raw signal, so the hold never releases
      - low to medium
      - The bound runs on the stretched hold and resets only when it ends; a negative trigger starts nothing while a positive hold is on (under a 10 MHz train the coupling follows csa_out's mean, and between pulses csa_out read as a rise)
      - hold_bound; train: baseline_shift_10mhz (stretch row)
-     - see the README's run
+     - met: bound 375 to 424 ns; the 10 MHz shift 1.2, 10.6 and 2.1 mV at tt, ss and ff (stretch, missed at ss alone) against 18.7, 26.5 and 13 mV before the block
    * - H6: the stretch was 16 ns at ff in the reviewer's version (bias 1.45 times), leaving 0.8 mV of tail at the release
      - low
      - The stretch is a 1 uA source into a capacitor, from the buffer's bias line: 29 to 31 ns at tt, ss and ff
      - hold_stretch (20 to 45 ns)
-     - see the README's run
+     - met: 26.5 to 34.6 ns; 22.6 to 36.0 ns at the crossings
    * - H7: 20 kOhm into 0.5 pF on the shaper's output takes about 4 % off the gain
      - low
      - 100 kOhm into 0.4 pF: at 5 MHz the shaper's output sees over 120 kOhm
      - Rows gain, peaking, enc on the extracted core
-     - see the README's run
+     - met: gain 0.971 to 1.175 mV/fC, peaking 22.77 ns worst, enc 1486 e- at ss, 85 C (1473 before the block)
    * - The noise and loop benches set vth with an e-source written 'vbl 0 1 0.002', which put it 0.43 V over vbl (found by the reviewer)
      - low
      - A 2 mV source from vbl

@@ -401,6 +401,20 @@ deck now holds a second comparator and DAC in searching mode whose input is ramp
 at code 0 and at code 63; the step is their difference over 63: 0.556, 0.585 and 0.548 mV at tt,
 ss and ff (wake bench, schematic).
 
+**trim_range moved with the mismatch draws, not with the circuit.** When the track-and-hold joined
+the channel's netlist ahead of the buffer, the transconductor and the logic's bridges, every
+later device drew new fixed-seed mismatch, and trim_range at ss went from -0.951 to -1.263 (3
+sigma of 16 samples; offset_untrimmed up to 16.8 fC in sample 7; CI run of the README). The same
+block placed last in the netlist, so the other devices keep their earlier draws, gave -0.940 (mc at
+ss, 16 samples, scratch copy): the hold, open and carrying no dc current through the calibration,
+does not move the offset. The row simply has no margin: 3 sigma of the code is about the whole
+range at ss with either set of draws, since the buffer's offset is 2.23 mV rms against its 2 mV
+budget. The order was left as designed (the block beside the buffer it feeds), since picking the
+order that passes would be picking draws. A DAC step 26 % wider (the replica resistor from 35 to
+44 um, 46 to 58 mV) gave -1.039 at ss and put offset_cal at 0.9 fC at ff (mc at tt, ss, ff, 16
+samples each, scratch copy, not kept). trim_range stands pending; the lever left is the buffer's
+offset.
+
 ## Comparator
 
 **A -100 fC pulse was counted.** The CSA output rises 135 mV in 2 ns, the summing node jumps
