@@ -24,61 +24,72 @@ comparator's threshold offset, so the channel can be duty-cycled between frames.
 
 ## Results
 
-All figures are from one `.ci/run` on a clean clone of commit f9ddc1e (2026-12-24), which ran
-`signoff run` on signoff/channel.toml and signoff/core.toml in 17 min 22 s on 8 cores. The three
-drawn cells (ec_csa, ec_blh_buffer, ec_blh_gm) are simulated from their extracted layouts
-(capacitance only, parallel fingers merged), the other blocks from their schematics with junction
-areas, and the wiring between the blocks from estimated loads, since the top level is not drawn.
-signoff's table says "on the schematic" for every channel row because part of the channel is
-still schematic. The logic is co-simulated. Corners: tt 1.8 V 27 C; ss 1.62 V 0 C, high R and C;
-ff 1.98 V 85 C, low R and C; rows with temperatures run each corner at 0, 27 and 85 C. "Worst" is
-the worst value over the corners, temperatures and samples the row names. `doc/datasheet.md` has
-the whole table as `make datasheet` printed it, with typical values and margins.
+All figures are from one `.ci/run` on a clean clone of commit 5012f30 (2026-12-24), which ran
+`signoff run` on signoff/channel.toml and signoff/core.toml in 31 min 4 s on 8 cores (rc 0). The
+three drawn cells (ec_csa, ec_blh_buffer, ec_blh_gm) are simulated from their extracted layouts
+(capacitance only, parallel fingers merged), the other blocks, the track-and-hold ec_blh_hold
+among them, from their schematics with junction areas, and the wiring between the blocks from
+estimated loads, since the top level is not drawn. signoff's table says "on the schematic" for
+every channel row because part of the channel is still schematic. The logic is co-simulated.
+Corners: tt 1.8 V 27 C; ss 1.62 V 0 C, high R and C; ff 1.98 V 85 C, low R and C; rows with
+temperatures run each corner at 0, 27 and 85 C. "Worst" is the worst value over the corners,
+temperatures and samples the row names. `doc/datasheet.md` has the whole table as `make
+datasheet` printed it, with typical values and margins.
 
 | row | limit | worst | where | least to greatest | source | status |
 |---|---|---|---|---|---|---|
-| gain (mV/fC) | 0.8 to 1.3 | 1.175 | ff, 0 C | 0.982 to 1.175 | transistors | met |
-| peaking (ns) | at most 25 | 22.88 | ss, 0 C | 14.3 to 22.9 | transistors | met |
-| baseline_shift, 100 fC at 5 MHz (mV) | at most 8 | 5.65 | ss | 2.85 to 5.65 | transistors | met |
-| enc (e- rms) | at most 1500 | 1473 | ss, 85 C | 1216 to 1473 | transistors, .noise | met |
-| offset_cal (fC), 16 samples a corner | -1 to 1 | -0.7 | ss, sample 6 | -0.7 to 0.7 | transistors | met |
-| trim_range, 3 sigma of 16 samples | -1 to 1 | -0.951 | ss | -0.951 to 0.931 | transistors | met |
+| gain (mV/fC) | 0.8 to 1.3 | 1.175 | ff, 0 C | 0.971 to 1.175 | transistors | met |
+| peaking (ns) | at most 25 | 22.77 | ss, 0 C | 14.0 to 22.8 | transistors | met |
+| baseline_shift, 100 fC at 5 MHz (mV) | at most 8 | 0.30 | ff | 0.12 to 0.30 | transistors | met |
+| enc (e- rms) | at most 1500 | 1486 | ss, 85 C | 1224 to 1486 | transistors, .noise | met |
+| offset_cal (fC), 16 samples a corner | -1 to 1 | 0.7 | tt, sample 6 | -0.2 to 0.7 | transistors | met |
+| trim_range, 3 sigma of 16 samples | -1 to 1 | -1.263 | ss | -1.263 to 1.136 | transistors | missed (pending) |
 | wake (us) | at most 20 | 18.05 | ss | 18.05 | transistors | met |
-| power (mW) | at most 2.2 | 2.027 | tt | 2.027 | transistors | met |
+| power (mW) | at most 2.2 | 2.052 | tt | 2.052 | transistors | met |
 | count_tt, count (counts) | 0 | 0 | tt, ss, ff | 0 | transistors | met |
-| model_agreement (mV) | at most 1.5 | 0.53 | ss | 0.064 to 0.53 | model against transistors | met |
-| csa_phase_margin (deg) | at least 60 | 64.2 | ss, 27 C | 64.2 to 83.8 | transistors | met |
-| shaper_phase_margin (deg) | at least 60 | 63.1 | ff, 27 C | 63.1 to 67.6 | transistors | met |
-| buffer_phase_margin (deg) | at least 45 | 86.4 | ff, 27 C | 86.4 to 93.2 | transistors | met |
-| blh_phase_margin (deg) | at least 45 | 79.8 | ss, 0 C | 79.8 to 83.0 | transistors | met |
+| model_agreement (mV) | at most 1.5 | 0.75 | ss | 0.025 to 0.75 | model against transistors | met |
+| csa_phase_margin (deg) | at least 60 | 62.6 | ss, 27 C | 62.6 to 82.9 | transistors | met |
+| shaper_phase_margin (deg) | at least 60 | 62.6 | ff, 27 C | 62.6 to 67.8 | transistors | met |
+| buffer_phase_margin (deg) | at least 45 | 88.2 | ff, 27 C | 88.2 to 93.8 | transistors | met |
+| blh_phase_margin (deg) | at least 45 | 77.9 | ss, 0 C | 77.9 to 81.3 | transistors | met |
 | bias_startup (us) | at most 2 | 0.177 | ss, 85 C | 0.140 to 0.177 | transistors, schematic | met |
 | logic_bench (failures), logic_reset (unknown outputs) | 0 | 0 | | 0 | RTL, Icarus | met |
 | flow_violations | 0 | 0 | | 0 | routed logic | met |
 | flow_setup_slack, flow_hold_slack (ns) | at least 0 | 5.06, 0.191 | slow, fast | | routed logic, 5 % derate | met |
-| offset_untrimmed (fC), reported | | | | -10.8 to 10.0 | transistors | |
-| baseline_shift_10mhz (mV), stretch | at most 10 | 26.5 | ss | 13.2 to 26.5 | transistors | missed |
-| inl up to 500 fC (%), stretch | at most 3 | 24.3 | ss | 15.8 to 24.3 | model | missed |
-| count_after_burst (counts), own row | 0 | 10 | ss | 4 to 10 | transistors | missed (pending) |
+| offset_untrimmed (fC), reported | | | | -9.6 to 16.8 | transistors | |
+| baseline_shift_10mhz (mV), stretch | at most 10 | 10.6 | ss | 1.2 to 10.6 | transistors | missed at ss |
+| inl up to 500 fC (%), stretch | at most 3 | 24.3 | ss | 16.3 to 24.3 | model | missed |
+| count_after_burst (counts), own row | 0 | 0 | tt, ss, ff | 0 | transistors | met |
 | offset_after_pulsed_wake (fC), own row | -1 to 1 | 0.8 | ff | 0.5 to 0.8 | transistors | met |
-| settled_at_done (mV), own row | at most 1 | 0.51 | ss | 0.24 to 0.51 | transistors | met |
+| settled_at_done (mV), own row | at most 1 | 0.50 | ss | 0.25 to 0.50 | transistors | met |
 | comparator_low_at_done (us), own row | at least 0.5 | 3.49 | ss | 3.49 to 4.30 | transistors | met |
 | counter_reading (counts), own row | 0 | 0 | tt, ss, ff | 0 | transistors and logic | met |
 | comparator_hysteresis (mV), own row | at most 0.2 | 0.178 | ff | 0.123 to 0.178 | model | met |
-| planted faults: startup_device_open, search_vote_threshold, hysteresis_device_short | caught | caught | | | | met |
+| hold_latency, hold_negative_latency (ns), own rows | at most 4 | 2.39, 1.97 | ss | 2.01 to 2.39, 1.39 to 1.97 | transistors, schematic block | met |
+| hold_stretch, hold_negative_length (ns), own rows | 20 to 45, 100 to 180 | 26.5, 160.5 | ff, ss | 26.5 to 34.6, 139 to 161 | transistors, schematic block | met |
+| hold_bound (ns), own row | 250 to 600 | 375 | ff | 375 to 424 | transistors, schematic block | met |
+| hold_injection, hold_release (mV), own rows | at most 0.5 | 0.37, 0.26 | tt, ss | 0.16 to 0.37, 0.02 to 0.26 | transistors, schematic block | met |
+| hold_threshold (mV of the CSA's fall), own row | at most 100 | 50 | ss | 45 to 50 | transistors, schematic block | met |
+| hold_false_starts, hold_at_rest (16 samples), own rows | 0 | 0 | | 0 | transistors, schematic block | met |
+| planted faults: startup_device_open, search_vote_threshold, hysteresis_device_short, hold_comparator_starts | caught | caught | | | | met |
 | core: blh_gm (uS), extracted | 120 to 230 | 134.4 | ss | 134.4 to 171.3 | extracted layout | met |
 | core: csa_phase_margin at 5 pF (deg), extracted | at least 60 | 64.5 | ss | 64.5 to 79.4 | extracted layout | met |
 | core: buffer up slew (V/us), extracted | 0.004 to 0.02 | 0.00545 | ss | 0.00545 to 0.0102 | extracted layout | met |
 | core: buffer down slew (V/us), extracted | 0.03 to 0.12 | 0.058 | ss | 0.058 to 0.077 | extracted layout | met |
 | core: DRC, LVS of the three cells; fault gm_pair_drain_crossed | zero, match; caught | | | | | met |
 
-The channel ended SIGNOFF OPEN: the only failure, count_after_burst, stands in the pending list
-with its reason. The core ended SIGNOFF PASS. Later `.ci/run`s of commits 2b8f180, 6006a16 and 9e64749, whose
-changes are to documents, the pending list's reasons, make targets and the logic testbenches'
-instances, gave the same figures in 23 min 44 s (with another job on the machine), 17 min 16 s
-and 15 min 9 s (the last in a clone with nothing beside it, so signoff compared no lock). Outside CI, the channel's pulse and mc benches were run where the
-passives cross the transistors' corner (design notes, Crossings of the ranges): the gain reaches
-1.42 mV/fC at ss with low R and C and the peaking time 26.3 ns at ff with high R and C, both in
-the pending list.
+The channel ended SIGNOFF OPEN: the only failure, trim_range at ss, stands in the pending list
+with its reason (the track-and-hold's devices joined the netlist ahead of others, which then drew
+new fixed-seed mismatch; -0.94 with the earlier draws; the row has no margin). The core ended
+SIGNOFF PASS. An earlier clean-clone run of commit 1416e05, the same circuit before the pending
+row, ended SIGNOFF FAIL on that row with the same figures in 28 min 54 s. The whole run now takes
+31 min 4 s against the 15 to 17 min before the track-and-hold: its switching lengthens the train
+bench from about 5 to 10 min a corner and the model bench's transistor trains. Within the 10 MHz
+train the baseline swings to -32 mV at ss before it settles (`doc/curve_baseline.png`). Outside
+CI, the channel's pulse and mc benches were run where the passives cross the transistors' corner
+(design notes, Crossings of the ranges): the gain reaches 1.42 mV/fC at ss with low R and C and
+the peaking time 26.3 ns at ff with high R and C, both in the pending list; the track-and-hold's
+bench meets its rows at all four crossings.
 
 ## Use
 

@@ -49,7 +49,7 @@ edges after pd falls, and done rises 17.8 us after that.
 
 ## Electrical characteristics
 
-The figures below are from one `.ci/run` on a clean clone of commit f9ddc1e (2026-12-24), which
+The figures below are from one `.ci/run` on a clean clone of commit 5012f30 (2026-12-24), which
 ran `signoff run` on signoff/channel.toml and signoff/core.toml; the table is what `make
 datasheet` printed from that run's reports. The three drawn cells (ec_csa, ec_blh_buffer,
 ec_blh_gm) are simulated from their extracted layouts with capacitance, the other analog blocks
@@ -61,41 +61,51 @@ corner. "typ" is the mean at tt (27 C where the row has temperatures), "worst" t
 its limit, and "margin" its distance to that limit. Rows under the core are the drawn blocks alone
 on their extracted layouts (csa_phase_margin at 5 pF, the buffer's slews, the transconductance).
 
-### channel: OPEN, run of 2026-12-24 00:13 UTC (build/signoff/channel)
+### channel: OPEN, run of 2026-12-24 05:59 UTC (build/signoff/channel)
 | row | kind | limit | min | typ | max | worst | at | unit | margin | status; source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain | row | >= 0.8, <= 1.3 | 0.9821 | 1.106 | 1.175 | 1.175 | ff temp=0 | mV/fC | 0.1253 | pass; transistors, drawn core extracted |
-| peaking | row | <= 25 | 14.25 | 17.55 | 22.88 | 22.88 | ss temp=0 | ns | 2.123 | pass; transistors, drawn core extracted |
-| baseline_shift | row | <= 8 | 2.852 | 3.774 | 5.646 | 5.646 | ss | mV | 2.354 | pass; transistors, drawn core extracted |
-| enc | row | <= 1500 | 1216 | 1294 | 1473 | 1473 | ss temp=85 | e- rms | 27.05 | pass; transistors, drawn core extracted |
-| offset_cal | row | >= -1, <= 1 | -0.7 | 0.3187 | 0.7 | -0.7 | ss sample 6 | fC | 0.3 | pass; transistors, drawn core extracted |
-| trim_range | row | >= -1, <= 1 | -0.9509 | -0.0377 | 0.9311 | -0.9509 | ss, 3sigma of 16 samples |  | 0.04906 | pass; transistors, drawn core extracted |
+| gain | row | >= 0.8, <= 1.3 | 0.9707 | 1.103 | 1.175 | 1.175 | ff temp=0 | mV/fC | 0.1245 | pass; transistors, drawn core extracted |
+| peaking | row | <= 25 | 14 | 17.26 | 22.77 | 22.77 | ss temp=0 | ns | 2.23 | pass; transistors, drawn core extracted |
+| baseline_shift | row | <= 8 | 0.1189 | 0.1317 | 0.3032 | 0.3032 | ff | mV | 7.697 | pass; transistors, drawn core extracted |
+| enc | row | <= 1500 | 1224 | 1306 | 1486 | 1486 | ss temp=85 | e- rms | 14.14 | pass; transistors, drawn core extracted |
+| offset_cal | row | >= -1, <= 1 | -0.2 | 0.375 | 0.7 | 0.7 | tt sample 6 | fC | 0.3 | pass; transistors, drawn core extracted |
+| trim_range | row | >= -1, <= 1 | -1.263 | -0.0754 | 1.136 | -1.263 | ss, 3sigma of 16 samples |  | -0.2626 | fail (pending); transistors, drawn core extracted |
 | wake | row | <= 20 | 18.05 |  | 18.05 | 18.05 | ss | us | 1.949 | pass; transistors, drawn core extracted |
-| power | row | <= 2.2 | 2.027 | 2.027 | 2.027 | 2.027 | tt | mW | 0.1729 | pass; transistors, drawn core extracted |
+| power | row | <= 2.2 | 2.052 | 2.052 | 2.052 | 2.052 | tt | mW | 0.1481 | pass; transistors, drawn core extracted |
 | count_tt | row | <= 0 | 0 | 0 | 0 | 0 | tt | counts | 0 | pass; transistors, drawn core extracted |
 | count | row | <= 0 | 0 | 0 | 0 | 0 | tt | counts | 0 | pass; transistors, drawn core extracted |
-| model_agreement | row | <= 1.5 | 0.06422 | 0.1419 | 0.5293 | 0.5293 | ss | mV | 0.9707 | pass; model |
-| csa_phase_margin | row | >= 60 | 64.19 | 69.66 | 83.83 | 64.19 | ss temp=27 | deg | 4.191 | pass; transistors, drawn core extracted |
-| shaper_phase_margin | row | >= 60 | 63.07 | 65.12 | 67.62 | 63.07 | ff temp=27 | deg | 3.075 | pass; transistors, drawn core extracted |
-| buffer_phase_margin | row | >= 45 | 86.4 | 91 | 93.2 | 86.4 | ff temp=27 | deg | 41.4 | pass; transistors, drawn core extracted |
-| blh_phase_margin | row | >= 45 | 79.81 | 81.24 | 82.95 | 79.81 | ss temp=0 | deg | 34.81 | pass; transistors, drawn core extracted |
+| model_agreement | row | <= 1.5 | 0.0251 | 0.1511 | 0.7453 | 0.7453 | ss | mV | 0.7547 | pass; model |
+| csa_phase_margin | row | >= 60 | 62.64 | 68.34 | 82.85 | 62.64 | ss temp=27 | deg | 2.644 | pass; transistors, drawn core extracted |
+| shaper_phase_margin | row | >= 60 | 62.58 | 65.11 | 67.84 | 62.58 | ff temp=27 | deg | 2.576 | pass; transistors, drawn core extracted |
+| buffer_phase_margin | row | >= 45 | 88.21 | 92.85 | 93.83 | 88.21 | ff temp=27 | deg | 43.21 | pass; transistors, drawn core extracted |
+| blh_phase_margin | row | >= 45 | 77.85 | 79.31 | 81.29 | 77.85 | ss temp=0 | deg | 32.85 | pass; transistors, drawn core extracted |
 | bias_startup | row | <= 2 | 0.1404 | 0.1592 | 0.1774 | 0.1774 | ss temp=85 | us | 1.823 | pass; transistors, schematic |
 | logic_bench | row | <= 0 | 0 | 0 | 0 | 0 | tt | failures | 0 | pass; RTL, Icarus |
 | logic_reset | row | <= 0 | 0 | 0 | 0 | 0 | tt | outputs | 0 | pass; RTL, Icarus |
 | flow_violations | row | <= 0 | 0 | 0 | 0 | 0 | tt | violations | 0 | pass; routed logic, OpenROAD |
 | flow_setup_slack | row | >= 0 | 5.064 | 5.064 | 5.064 | 5.064 | tt | ns | 5.064 | pass; routed logic, OpenROAD |
 | flow_hold_slack | row | >= 0 | 0.191 | 0.191 | 0.191 | 0.191 | tt | ns | 0.191 | pass; routed logic, OpenROAD |
-| offset_untrimmed | stretch | reported | -10.77 | 0.6949 | 10 | 10 | ss sample 7 | fC |  | stretch; transistors, drawn core extracted |
-| baseline_shift_10mhz | stretch | <= 10 | 13.23 | 18.72 | 26.48 | 26.48 | ss | mV | -16.48 | stretch; transistors, drawn core extracted |
-| inl | stretch | <= 3 | 15.77 | 15.77 | 24.29 | 24.29 | ss | % | -21.29 | stretch; model |
-| count_after_burst | row | <= 0 | 4 | 6 | 10 | 10 | ss | counts | -10 | fail (pending); transistors, drawn core extracted |
+| offset_untrimmed | stretch | reported | -9.64 | 1.079 | 16.75 | 16.75 | ss sample 7 | fC |  | stretch; transistors, drawn core extracted |
+| baseline_shift_10mhz | stretch | <= 10 | 1.215 | 1.215 | 10.58 | 10.58 | ss | mV | -0.5762 | stretch; transistors, drawn core extracted |
+| inl | stretch | <= 3 | 16.26 | 16.26 | 24.33 | 24.33 | ss | % | -21.33 | stretch; model |
+| count_after_burst | row | <= 0 | 0 | 0 | 0 | 0 | tt | counts | 0 | pass; transistors, drawn core extracted |
 | offset_after_pulsed_wake | row | >= -1, <= 1 | 0.5 | 0.5 | 0.8 | 0.8 | ff | fC | 0.2 | pass; transistors, drawn core extracted |
-| settled_at_done | row | <= 1 | 0.2352 | 0.3727 | 0.5142 | 0.5142 | ss | mV | 0.4858 | pass; transistors, drawn core extracted |
+| settled_at_done | row | <= 1 | 0.25 | 0.3712 | 0.5006 | 0.5006 | ss | mV | 0.4994 | pass; transistors, drawn core extracted |
 | counter_reading | row | <= 0 | 0 | 0 | 0 | 0 | tt | counts | 0 | pass; transistors, drawn core extracted |
 | comparator_low_at_done | row | >= 0.5 | 3.494 | 4.299 | 4.299 | 3.494 | ss | us | 2.994 | pass; transistors, drawn core extracted |
 | comparator_hysteresis | row | <= 0.2 | 0.1233 | 0.1407 | 0.1776 | 0.1776 | ff | mV | 0.02237 | pass; model |
+| hold_latency | row | <= 4 | 2.007 | 2.109 | 2.389 | 2.389 | ss | ns | 1.611 | pass; transistors, drawn core extracted |
+| hold_negative_latency | row | <= 4 | 1.39 | 1.39 | 1.97 | 1.97 | ss | ns | 2.03 | pass; transistors, drawn core extracted |
+| hold_negative_length | row | >= 100, <= 180 | 139.2 | 149.6 | 160.5 | 160.5 | ss | ns | 19.46 | pass; transistors, drawn core extracted |
+| hold_stretch | row | >= 20, <= 45 | 26.52 | 29.62 | 34.58 | 26.52 | ff | ns | 6.518 | pass; transistors, drawn core extracted |
+| hold_bound | row | >= 250, <= 600 | 375.3 | 398.5 | 424 | 375.3 | ff | ns | 125.3 | pass; transistors, drawn core extracted |
+| hold_injection | row | <= 0.5 | 0.1623 | 0.3726 | 0.3726 | 0.3726 | tt | mV | 0.1274 | pass; transistors, drawn core extracted |
+| hold_release | row | <= 0.5 | 0.0204 | 0.1724 | 0.2633 | 0.2633 | ss | mV | 0.2367 | pass; transistors, drawn core extracted |
+| hold_threshold | row | <= 100 | 45 | 45 | 50 | 50 | ss | mV | 50 | pass; transistors, drawn core extracted |
+| hold_false_starts | row | <= 0 | 0 | 0 | 0 | 0 | tt | holds | 0 | pass; transistors, drawn core extracted |
+| hold_at_rest | row | <= 0 | 0 | 0 | 0 | 0 | tt sample 1 | holds | 0 | pass; transistors, drawn core extracted |
 
-### core: PASS, run of 2026-12-24 00:14 UTC (build/signoff/core)
+### core: PASS, run of 2026-12-24 06:00 UTC (build/signoff/core)
 | row | kind | limit | min | typ | max | worst | at | unit | margin | status; source |
 |---|---|---|---|---|---|---|---|---|---|---|
 | blh_gm | row | >= 120, <= 230 | 134.4 | 159.2 | 171.3 | 134.4 | ss | uS | 14.42 | pass; extracted layout |
@@ -103,10 +113,12 @@ on their extracted layouts (csa_phase_margin at 5 pF, the buffer's slews, the tr
 | blh_buffer_slew_up | row | >= 0.004, <= 0.02 | 0.005451 | 0.007658 | 0.01017 | 0.005451 | ss | V/us | 0.001451 | pass; extracted layout |
 | blh_buffer_slew_down | row | >= 0.03, <= 0.12 | 0.05803 | 0.06739 | 0.07741 | 0.05803 | ss | V/us | 0.02803 | pass; extracted layout |
 
-The stretch rows gate nothing: baseline_shift_10mhz and inl are missed (Limitations). The planted
-faults (the bias start-up device open, the search's vote threshold, the comparator's hysteresis
-device too short, and a transconductor pair's drains crossed in the layout) were each caught in
-the same run.
+trim_range is missed at ss and stands in the pending list (Limitations). The stretch rows gate
+nothing: baseline_shift_10mhz is missed at ss alone and inl is missed (Limitations). The rows
+hold_* are the track-and-hold alone (ec_blh_hold, its own bench). The planted faults (the bias
+start-up device open, the search's vote threshold, the comparator's hysteresis device too short,
+the track-and-hold started by the comparator alone, and a transconductor pair's drains crossed in
+the layout) were each caught in the same run.
 
 ## Noise
 
@@ -177,12 +189,18 @@ same run).
 
 ## Limitations
 
-- Ten 4 fC pulses from 200 ns after the last pulse of a 100 fC train at 5 MHz lose 4 to 10 counts
-  (row count_after_burst, the project's own, pending): the baseline sits low after the train and
-  recovers over about 2 us. Counting within and between the specification's trains is met.
-- The baseline shift of a 100 fC train at 10 MHz is 13 to 26 mV, against the 10 mV stretch goal.
+- The calibrated offset's code spans about the whole trim range at ss: 3 sigma of 16 fixed-seed
+  samples is -1.26 of the range (row trim_range, pending), and -0.94 with the mismatch draws the
+  devices had before the track-and-hold joined the netlist; the buffer's offset is 2.23 mV rms
+  against its 2 mV budget. Every sample's offset_cal is within -0.2 to 0.7 fC.
+- The baseline shift of a 100 fC train at 10 MHz, read 200 ns after it as the row reads it, is
+  1.2 mV at tt, 2.1 mV at ff and 10.6 mV at ss, against the 10 mV stretch goal; but within the
+  train the baseline swings, down to -10 mV at tt and -32 mV at ss (curve below): at 10 MHz the
+  track-and-hold's holds merge, the 400 ns bound ends them, and the buffer climbs until they part.
+- Pulses under the track-and-hold's trigger (about 19 to 29 fC) reach the buffer as before it and
+  move the baseline as the slew-limited buffer allows.
 - The peak stays on the line up to 210 fC and is 5 % short at 300 fC, where the CSA's output runs
-  out of room (inl 15.8 % up to 500 fC at tt on the model, stretch).
+  out of room (inl 16.3 % up to 500 fC at tt on the model, stretch).
 - Where the passives' corner crosses the transistors' (ss with low R and C, ff with high R and C),
   the gain reaches 1.42 mV/fC and the peaking time 26.3 ns (schematic, design notes, Crossings).
 - Long records on the model (`make model-linearity`, `model-efficiency`, `model-wake`) are in the

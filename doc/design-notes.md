@@ -107,7 +107,7 @@ so seven 4 fC pulses were lost (train run, tt). The two effects pull the slew ra
 buffer ran at 0.007 V/us up and 0.055 V/us down with one small cap device (block bench, tt; now
 0.008 and 0.06, see the mismatch entry below). Some of the ten 4 fC pulses right after the 100 fC
 train are still lost at every corner (3 to 8 of ten, whole run of commit b380e7a); that case is
-its own row, count_after_burst, and is pending.
+its own row, count_after_burst, met since by the track-and-hold (below).
 
 **The charge dumped from the cap's node was not the larger part of the shift.** At rest the
 cap's surplus over the sink had nowhere to go, so `top` sat near vdd with the 0.588/20 cap device
@@ -208,7 +208,11 @@ the README names). Failures met on the way:
   then tracked the rest of the train. With the negative trigger disconnected the train read
   0.88 mV at tt but lost the 4 fC pulse after the -100 fC one. The negative trigger now starts
   nothing within about 300 ns of a positive hold: 1.2, 10.6 and 2.1 mV at tt, ss and ff, and count
-  is 0 (train).
+  is 0 (train). Read 200 ns after the train, as the row reads it; within the train the baseline
+  still swings, to -10 mV at tt and -32 mV at ss (baseline curve of the README's CI run): the
+  holds merge, the bound ends them, the buffer climbs until the holds part, and the cycle repeats.
+  A bound that re-arms on each pulse, or a stretch that ends with the comparator's low time, is the
+  next step for 10 MHz; it is not built.
 
 **Offset sizing against the climb.** A per-device sensitivity of the offset (each device's
 delvto moved by 1 mV at the operating point) times the kit's mismatch per area gives the offset
