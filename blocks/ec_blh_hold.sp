@@ -2,7 +2,7 @@
 * while a large pulse is on, so the buffer does not climb on it. The switch opens on a trigger from
 * the csa's output, which leads the shaper's output by about 5 ns (the shaper's output first rises
 * 0.2 mV 6.4 to 7.9 ns after the charge arrives, csa_out has fallen 20 mV at 1.4 to 1.6 ns for
-* 100 fC; parked channel, tt, ss, ff); the comparator keeps it open while it is high, and a stretch
+* 100 fC; hand runs of the parked channel, tt, ss, ff); the comparator keeps it open while it is high, and a stretch
 * after, until the pulse's tail is under 0.3 mV.
 * in: shaper output; trig: csa output; comp: comparator output; en: counting (done);
 * out: the buffer's input; ib: the buffer's bias line (1 uA a 1/2 nmos unit)
@@ -23,8 +23,9 @@ xpb0 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 * trigger: csa_out coupled onto the gate of a pmos at 2 uA, biased from a diode replica of itself;
 * its drain is pulled down by 3 uA, so it turns past its load once csa_out has fallen by about
 * n u_t ln 1.5 over the coupling at dc (near 17 mV, 3 sigma of the pair's estimated mismatch),
-* and by 60 to 70 mV (25 to 29 fC) within the csa's pulse (hold block bench); 1.25 gave 40 to 60 mV
-* but left 9 mV at dc, under 2 sigma. a cascode holds its drain 0.5 V under vdd, as the replica's is:
+* and by 45 to 60 mV (19 to 25 fC) within the csa's pulse (hold bench at the corners and
+* crossings); 1.25 was faster still but left 9 mV at dc, under 2 sigma (hand runs of the hold
+* bench on the kit's corner libraries). a cascode holds its drain 0.5 V under vdd, as the replica's is:
 * without it the pmos's channel-length modulation set the threshold (10 to 80 mV over ff, tt and
 * ss, hold block bench). an nmos pair with a 2:1 offset was tried: its small-signal speed at the
 * threshold, against the csa's 40 ns pulse, left it over 80 mV and 4 to 5 ns late
@@ -155,16 +156,18 @@ xih6 hold track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.
 * track-and-hold: 100 k into 0.4 pF with the buffer's input, a 45 ns low-pass inside the baseline
 * loop (crossover near 150 kHz, 2.4 deg there). the shaper's output sees over 120 k at 5 MHz:
 * 20 k into 1 pF took 5 % off the gain and put 3 % on the enc (noise and pulse benches, tt). the
-* shaper's output dips 4 to 6 mV, 2 to 5 ns after the charge arrives, before it rises; the hold
-* keeps what of the dip has reached it, -0.03 to -0.36 mV at 100 fC, less the longer this
-* low-pass (hold block bench, tt, ss, ff)
+* shaper's output dips 4 to 8 mV, 1.5 to 5 ns after the charge arrives, before it rises; the hold
+* keeps what of the dip has reached it, -0.03 to -0.5 mV at 100 fC, less the longer this low-pass
+* (hand runs of the block fed the parked channel's own pulses, tt, ss, ff)
 xriso in a vss sky130_fd_pr__res_high_po w=0.35 l=100
 * nmos switch 0.84/0.15 (the shaper's output rests at 0.52 to 0.64 V, where a pmos would be off),
-* with a 0.42/0.15 dummy on each side. opening, the switch leaves half its channel charge on each
-* side and each dummy takes its half back; closing, the switch draws its charge from both nodes,
-* mostly from the held capacitor, and the two dummies give back the whole of it. with the held
-* side's dummy alone, half the charge was missing after each release: 0.4 to 1.4 mV on the held
-* node, settling through 100 k (model fit of the hold, tt, ss, ff)
+* with a dummy on each side. opening, the switch leaves about half its channel charge on each side
+* and each dummy takes its half back; closing, the switch draws its charge from both nodes, mostly
+* from the held capacitor, and the two dummies give back the whole of it. with the held side's
+* dummy alone, half the charge was missing after each release: 0.4 to 1.4 mV on the held node,
+* settling through 100 k (model fit of the hold, tt, ss, ff). the held side's dummy is 0.5 wide
+* against the near side's 0.42, for the edges' unequal timing; what is left (0.16 to 0.37 mV held,
+* 0.02 to 0.26 mV at the release, hold bench) moves with the corner more than with this width
 xsn a track out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xdn out hold out vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
 xda a hold a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2

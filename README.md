@@ -126,7 +126,7 @@ Netgen, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 kit un
 | ec_csa | in out out_n rep ib1 ib2 ibsf vdd vss | M1 of 100 units 10/0.15 at 360 uA (weak inversion), nmos cascode, pmos load of 100 uA cascoded in weak inversion, 260 uA branch into M1 alone, lvt follower with its body on its source (deep n-well), Rf 34.5 kOhm and Cf 0.333 pF; the vbl replica (10 M1 units) at rep; out_n is the follower's output, tied to out outside the cell (the loop-gain bench breaks it there); drawn (`layout/ec_csa.tcl`) |
 | ec_shaper | inp sum out vbl cal ib vdd vss | Rin 6.75 kOhm (opened from the CSA and shorted while cal is high), two-stage OTA with an lvt pmos input pair whose bodies sit on vdd, Rsh-Csh feedback, 1.1 kOhm-1.6 pF output filter |
 | ec_blh_buffer | in out out_n vblp acq park ib vdd vss | level shifters, gain stage of about 7 with a replica-referenced common mode, follower with a capped drain into C_L 5 pF: 0.008 V/us up, 0.06 V/us down (block bench, tt), cap and sink from one matched bank, the cap's node clamped near its working level; acq raises the up rate to about 0.1 V/us; park holds C_L at vblp; out_n is the follower's output, tied to out outside the cell; drawn (`layout/ec_blh_buffer.tcl`) |
-| ec_blh_hold | in trig comp en out ib vdd vss | track-and-hold between the shaper's output and the buffer: 100 kOhm into 0.4 pF (a 45 ns low-pass), an nmos switch with a dummy on each side; it opens on an AC-coupled trigger on the CSA's output (a fall of 45 to 70 mV, about 19 to 29 fC, 1.4 to 2.9 ns after it starts), which leads the shaper's output by about 5 ns; the comparator extends a hold the trigger started, a 30 ns stretch follows, a 400 ns bound ends it; a second trigger holds negative pulses for 100 ns after they end; en (done) enables it; schematic |
+| ec_blh_hold | in trig comp en out ib vdd vss | track-and-hold between the shaper's output and the buffer: 100 kOhm into 0.4 pF (a 45 ns low-pass), an nmos switch with a dummy on each side; it opens on an AC-coupled trigger on the CSA's output (a fall of 45 to 60 mV, about 19 to 25 fC, 2.0 to 2.5 ns after it starts; hold bench, schematic, CI run of 5012f30 and the crossings), which leads the shaper's output by about 5 ns; the comparator extends a hold the trigger started, a 30 ns stretch follows, a 400 ns bound ends it; a second trigger holds negative pulses for 100 ns after they end; en (done) enables it; schematic |
 | ec_blh_gm | in ref out park ib vdd vss | cascoded integrator (1.4 pF in four MIM units, dc gain near 1500) against vbl, degenerated output stage into `sum`; park holds the integrator at its zero-current level; drawn (`layout/ec_blh_gm.tcl`) |
 | ec_comparator | inp vth vbl cal trp trn out ib vdd vss | four resistor-loaded preamplifier stages, gain stage, hysteresis while counting, pulse-width filter of about 3 ns at the output |
 | ec_trim_dac | c0..c5 cal trp trn ib vdd vss | binary current cells into the comparator's first-stage loads, a half cell steered by cal; a higher code raises the trip point |

@@ -8,7 +8,7 @@ the baseline. A baseline holder keeps the shaper's DC level at vbl under trains 
 a slew-rate-limited buffer follows the baseline but not the pulses, and a transconductor feeds its
 difference from vbl back into the shaper's summing node. A track-and-hold at the buffer's input,
 opened by a trigger on the charge amplifier's output, which leads the shaper's output by about
-5 ns, keeps pulses over about 20 to 30 fC of either sign out of the buffer, so the baseline does not
+5 ns, keeps pulses over about 19 to 25 fC of either sign out of the buffer, so the baseline does not
 move under trains of large pulses. A 16-bit event counter keeps the count of
 each frame. At every release from power-down a wake sequencer starts the bias, settles the
 baseline loop and runs a successive-approximation search that trims the comparator's offset with a
@@ -197,7 +197,7 @@ same run).
   1.2 mV at tt, 2.1 mV at ff and 10.6 mV at ss, against the 10 mV stretch goal; but within the
   train the baseline swings, down to -10 mV at tt and -32 mV at ss (curve below): at 10 MHz the
   track-and-hold's holds merge, the 400 ns bound ends them, and the buffer climbs until they part.
-- Pulses under the track-and-hold's trigger (about 19 to 29 fC) reach the buffer as before it and
+- Pulses under the track-and-hold's trigger (about 19 to 25 fC) reach the buffer as before it and
   move the baseline as the slew-limited buffer allows.
 - The peak stays on the line up to 210 fC and is 5 % short at 300 fC, where the CSA's output runs
   out of room (inl 16.3 % up to 500 fC at tt on the model, stretch).

@@ -176,40 +176,48 @@ pulses out too. The block is schematic; the drawn buffer is unchanged. It went t
 first (H1 to H7 in the review table). The shift after the 100 fC train fell from 3.77, 5.67 and
 2.86 mV to 0.13, 0.12 and 0.30 mV at tt, ss and ff, count_after_burst and count are met at every
 corner, and the 10 MHz shift is 1.2, 10.6 and 2.1 mV against 18.7, 26.5 and 13 mV (train bench,
-schematic hold and the drawn core extracted, runs of the block as committed, before the CI run
-the README names). Failures met on the way:
+schematic hold and the drawn core extracted, CI run of 5012f30). Failures met on the way:
 - The first track-and-hold, 20 kOhm into 0.5 pF on each side of the switch, took 5 % off the gain
-  and put 3 % on the enc (1413.8 to 1452.5 e- at tt, 85 C): the shaper's 1.1 kOhm output filter
-  drove the branch. 100 kOhm into 0.4 pF, with nothing on the near side, sees over 120 kOhm at
-  5 MHz: enc 1485.8 e- at ss, 85 C against 1473 before (noise bench), gain 0.970 to 1.118 at ss.
+  and put 3 % on the enc (1413.8 to 1452.5 e- at tt, 85 C; noise bench by signoff sim, schematic
+  hold, core extracted): the shaper's 1.1 kOhm output filter drove the branch. 100 kOhm into
+  0.4 pF, with nothing on the near side, sees over 120 kOhm at 5 MHz: enc 1486 e- at ss, 85 C
+  against 1473 before, gain 0.971 to 1.175 (CI run of 5012f30, core extracted).
 - Equal capacitors on both sides (for an even split of the switch's charge) kept the pulse's residue
-  on the near side through 200 kOhm: 4.5 mV there at the release, shared into the held side (hold
-  block deck, tt). The near side has no capacitor now.
+  on the near side through 200 kOhm: 4.5 mV there at the release, shared into the held side (hand
+  run of the block fed the parked channel's pulses, tt). The near side has no capacitor now.
 - The shaper's output dips 4 to 8 mV 1.5 to 5 ns after the charge, before the trigger can act; the
-  hold keeps what of it passed the low-pass (-0.03 to -0.5 mV, shorter low-passes more).
+  hold keeps what of it passed the low-pass (-0.03 to -0.5 mV, shorter low-passes more; hand runs
+  of the block fed the parked channel's pulses, and the review's H2).
 - A pmos trigger against a 2:1 load took its threshold from its channel-length modulation: 10 mV at
-  ff, 45 at tt, 80 at ss. A cascode holds its drain where its replica's is; with a 1.5:1 load the
-  threshold is 45 to 70 mV of the CSA's fall (about 19 to 29 fC) at every corner. An nmos pair with
-  a 2:1 offset was too slow near its threshold (over 80 mV, 4 to 5 ns late).
+  ff, 45 at tt, 80 at ss (hand runs of the hold bench). A cascode holds its drain where its
+  replica's is; with a 1.5:1 load the threshold is 45 to 50 mV of the CSA's fall at tt, ss and ff
+  and up to 60 mV at the crossings (about 19 to 25 fC; hold bench, CI run of 5012f30 and `make
+  crossings`). An nmos pair with a 2:1 offset was too slow near its threshold (over 80 mV, 4 to
+  5 ns late).
 - The coupling's undershoot after a -100 fC pulse came within 17 mV of the threshold with a 50 ns
   coupling (review H1); 2 MOhm and 0.2 pF make it about 0.5 us.
 - With the hold's 45 ns low-pass, a -100 fC pulse lifted the baseline 2.4 to 3.4 mV for about 1 us,
-  over the threshold, and one 4 fC pulse was lost at tt and ff (train). A second trigger on a rise
-  of the CSA's output now holds negative pulses for 100 ns after it ends; count is 0 at every corner.
+  over the threshold, and one 4 fC pulse was lost at tt and ff (train bench by signoff sim on that
+  version, schematic hold, core extracted). A second trigger on a rise
+  of the CSA's output now holds negative pulses for 100 ns after it ends; count is 0 at every corner
+  (CI run of 5012f30).
 - With a dummy on the held side only, each release left half the switch's charge on the held node,
-  0.4 to 1.4 mV (model fit of the hold). A dummy on each side leaves 0.005 to 0.32 mV.
+  0.4 to 1.4 mV (model fit of the hold, first version). A dummy on each side leaves 0.02 to 0.26 mV
+  at the corners and up to 0.44 mV at the crossings (hold bench, CI run of 5012f30 and `make
+  crossings`, schematic).
 - The injection and release rows were first written at 0.3 mV before their budget; the budget is
   0.5 mV each (held for about 0.6 of each 200 ns period, 0.5 mV is 0.3 mV of the 0.8 mV shift the
-  count allows), and ss and ff give 0.22 to 0.34 mV (hold bench).
+  count allows); the corners give 0.16 to 0.37 mV held and 0.02 to 0.26 mV at the release (hold
+  bench, CI run of 5012f30, schematic).
 - With the negative trigger blanked only while a positive hold was on, the 10 MHz shift (a stretch
   row) rose from 18.7 and 26.5 mV (before the block) to 31.6 and 36.8 mV at tt and ss: under 100 fC
   pulses the negative trigger's coupling follows csa_out's mean, so between pulses csa_out reads as
   a rise, the negative holds joined the positive ones, the 400 ns bound ended them, and the buffer
-  then tracked the rest of the train. With the negative trigger disconnected the train read
-  0.88 mV at tt but lost the 4 fC pulse after the -100 fC one. The negative trigger now starts
+  then tracked the rest of the train (train bench by signoff sim on those versions). With the
+  negative trigger disconnected (a scratch copy) the train read 0.88 mV at tt but lost the 4 fC pulse after the -100 fC one. The negative trigger now starts
   nothing within about 300 ns of a positive hold: 1.2, 10.6 and 2.1 mV at tt, ss and ff, and count
-  is 0 (train). Read 200 ns after the train, as the row reads it; within the train the baseline
-  still swings, to -10 mV at tt and -32 mV at ss (baseline curve of the README's CI run): the
+  is 0 (train bench, CI run of 5012f30). Read 200 ns after the train, as the row reads it; within the train the baseline
+  still swings, to -10 mV at tt and -32 mV at ss (baseline curve of the CI run of 5012f30): the
   holds merge, the bound ends them, the buffer climbs until the holds part, and the cycle repeats.
   A bound that re-arms on each pulse, or a stretch that ends with the comparator's low time, is the
   next step for 10 MHz; it is not built.
@@ -537,12 +545,13 @@ levels, started from the operating point.
 latency, the comparator's extension, stretch, bound, the 45 ns track and the held and release
 errors) sits between the shaper's output and the buffer, fitted from a deck of ec_blh_hold alone on
 the buffer's bias line, fed the CSA's and the shaper's own 100 fC pulses. At tt the model's shift
-after the 100 fC train is within 0.136 mV of the transistors' (model bench of this change). What it
+after the 100 fC train is within 0.025 to 0.75 mV of the transistors' over tt, ss and ff (model
+against transistors with the core extracted, model bench in the CI run of 5012f30). What it
 leaves out: the negative trigger (no train of the model bench has a negative pulse), the trigger's
 coupling (its threshold is fitted as a fall), the shaper's early dip (the held error is read from
 the deck fed the real pulse), and at 10 MHz the merging of holds is a knife edge that the model's
 shaper tail, a few ns longer than the real one, decides differently at ss (38.4 against 21.8 mV in
-the first fit).
+the first fit, model bench by signoff sim at ss on a first version of the block).
 
 **The buffer needed more than its two slews.** A buffer of an up slew, a down slew and one linear
 time constant gave 83 mV of baseline shift at 10 MHz against 18.7 mV on transistors (model bench,
