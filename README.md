@@ -82,8 +82,10 @@ The channel ended SIGNOFF OPEN: the only failure, trim_range at ss, stands in th
 with its reason (the track-and-hold's devices joined the netlist ahead of others, which then drew
 new fixed-seed mismatch; -0.94 with the earlier draws; the row has no margin). The core ended
 SIGNOFF PASS. An earlier clean-clone run of commit 1416e05, the same circuit before the pending
-row, ended SIGNOFF FAIL on that row with the same figures in 28 min 54 s. The whole run now takes
-31 min 4 s against the 15 to 17 min before the track-and-hold: its switching lengthens the train
+row, ended SIGNOFF FAIL on that row with the same figures in 28 min 54 s; a clean clone of 667fddf, whose changes
+to it are comments and documents, gave the same figures in 30 min 4 s (rc 0, channel OPEN, core
+PASS, pytest 146 passed; nothing beside the clone, so signoff compared no lock). The whole run now takes
+30 to 31 min against the 15 to 17 min before the track-and-hold: its switching lengthens the train
 bench from about 5 to 10 min a corner and the model bench's transistor trains. Within the 10 MHz
 train the baseline swings to -32 mV at ss before it settles (`doc/curve_baseline.png`). Outside
 CI, the channel's pulse and mc benches were run where the passives cross the transistors' corner
