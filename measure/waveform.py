@@ -67,3 +67,15 @@ def load_complex(path, names):
         raise MeasureError(f"{path}: {data.shape[1] if data.size else 0} columns, expected {3 * len(names)} for {names}")
     freq = data[:, 0]
     return freq, {name: data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index, name in enumerate(names)}
+
+
+def baseline_excursion(time, value, first, period, count, lead):
+    """Largest departure of the baseline within a pulse train from its level before the train,
+    signed: the value lead seconds ahead of each pulse against the value lead ahead of the first."""
+    if period <= 0 or count < 1 or lead <= 0 or lead >= period:
+        raise ValueError("the train needs a positive period, at least one pulse and 0 < lead < period")
+    before = at(time, value, first - lead)
+    samples = np.array([at(time, value, first + index * period - lead) for index in range(1, count)]
+                       + [at(time, value, first + count * period - lead)])
+    departures = samples - before
+    return float(departures[np.argmax(np.abs(departures))])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.waveform import MeasureError, at, crossings, load, load_complex, settle_time
+from measure.waveform import MeasureError, at, baseline_excursion, crossings, load, load_complex, settle_time
 
 
 def write(path, columns):
@@ -67,3 +67,38 @@ def test_settle_time_not_settled_fails():
     t = np.linspace(0, 1, 11)
     with pytest.raises(MeasureError):
         settle_time(t, t, 0.0, 0.0, 0.1)
+
+
+def train_with_baseline(lows):
+    """A 10 MHz train of 50 mV pulses 20 ns wide on a baseline that steps to lows[k] before pulse k."""
+    time = np.arange(0, 2.2e-6, 1e-9)
+    value = np.zeros_like(time)
+    for index, low in enumerate(lows):
+        start = 1e-6 + index * 1e-7
+        value[(time >= start - 5e-8) & (time < start + 5e-8)] = low
+        value[(time >= start) & (time < start + 2e-8)] = low + 0.05
+    return time, value
+
+
+def test_baseline_excursion_known_answer_and_sign():
+    lows = [0.0] * 10
+    lows[4] = -0.010
+    time, value = train_with_baseline(lows)
+    assert baseline_excursion(time, value, 1e-6, 1e-7, 10, 5e-9) == pytest.approx(-0.010, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.008, -0.010, -0.010), (0.010, -0.008, 0.010)])
+def test_baseline_excursion_picks_the_larger_in_both_orders(first, second, worst):
+    lows = [0.0] * 10
+    lows[2], lows[6] = first, second
+    time, value = train_with_baseline(lows)
+    assert baseline_excursion(time, value, 1e-6, 1e-7, 10, 5e-9) == pytest.approx(worst, abs=1e-6)
+    lows[2], lows[6] = second, first
+    time, value = train_with_baseline(lows)
+    assert baseline_excursion(time, value, 1e-6, 1e-7, 10, 5e-9) == pytest.approx(worst, abs=1e-6)
+
+
+def test_baseline_excursion_outside_the_record_fails():
+    time, value = train_with_baseline([0.0] * 10)
+    with pytest.raises(MeasureError):
+        baseline_excursion(time, value, 1e-6, 1e-7, 20, 5e-9)

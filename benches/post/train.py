@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
 from measure.counting import count_errors, decode_count, edges_between_strobes, train_slots  # noqa: E402
-from measure.waveform import MeasureError, at, crossings, load  # noqa: E402
+from measure.waveform import MeasureError, at, baseline_excursion, crossings, load  # noqa: E402
 
 US = 1e-6
 # pulse trains as the deck sends them: first pulse, period, count
@@ -75,6 +75,7 @@ def figures(path, vdd, counter_path):
         "counted": int(main.size + burst.size),
         "baseline_shift_mv": shift(TRAIN_100FC),
         "baseline_shift_10mhz_mv": shift(TRAIN_10MHZ),
+        "baseline_excursion_10mhz_mv": baseline_excursion(time, wave["sh_out"], *TRAIN_10MHZ, 5e-9) * 1e3,
         "threshold_gain_mv_fc": gain,
         "t_done_us": (done[0] - 1 * US) / US,
         "counter_read": count,
