@@ -21,7 +21,7 @@ rvth vths vth 1k
 
 .control
 save v(xch.sh_out) v(xch.csa_out) v(xch.sum) v(vbl) v(done)
-tran 0.5n 25.5u
+tran 0.5n 25.5u 0 1n
 wrdata pulse.dat v(xch.sh_out) v(xch.csa_out) v(xch.sum) v(vbl) v(done)
 .endc
 .end
