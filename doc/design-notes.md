@@ -464,6 +464,15 @@ signoff/channel.toml train --corner tt`), and the pulse bench's gain and peaking
 agreed within 0.0001 mV/fC and 0.001 ns. The mismatch samples draw differently, since the number
 of device instances changed. The pulse and mc benches' time-outs were raised to 20 minutes.
 
+**The pulse bench ran its whole wake at 0.5 ns.** Its transient gave no step cap, so ngspice
+capped the step at the 0.5 ns print step over all 25.5 us, and each run took about 4 minutes on a
+loaded host (whole `signoff run` of commit 6c421c7, 9 runs, 36.5 core-minutes). With a 1 ns cap a run
+at tt, 27 C takes 1.5 minutes; gain reads 1.0703 and 1.1446 mV/fC against 1.0678 and 1.1391 (0.2 and
+0.5 %), peaking 17.61 against 17.60 ns (`signoff sim signoff/channel.toml pulse --corner tt --at
+temp=27`, extracted core; a 2 ns cap gave 1.0719 and 1.1468). The gain moves with the step about
+linearly, so the 0.5 ns figure itself sits a few tenths of a percent from the converged one, far
+inside the row's 10 % margin. The cap is 1 ns.
+
 **The threshold staircase put in wrong charges.** The wake and mc decks drew their staircase from a
 behavioural current source, a unit triangle scaled by floor() of the time. Its corners were not
 breakpoints, and with the transient step capped at 10 ns some steps were integrated across the
