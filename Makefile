@@ -28,7 +28,7 @@ mc: cosim extracted
 
 # each block's own bench at the three corners, and at the crossings of the ranges
 BLOCKS := signoff/local/blocks.toml
-BLOCK_BENCHES := csa buffer buffer_pulses hold shaper comparator gm startup
+BLOCK_BENCHES := csa buffer buffer_pulses hold hold_linear shaper comparator gm startup
 CROSSINGS := ss_hot,ff_low_supply,ss_rc_low,ff_rc_high
 
 blocks:
