@@ -106,6 +106,11 @@ at their opposite corner to the transistors), from `signoff/local/blocks.toml`, 
 layout` draws each cell under `layout/` into `build/layout/`; `make pex` extracts the drawn core
 (`signoff/core.toml`), matches it against the schematics, merges parallel fingers into
 `build/pex/` and runs the channel's pulse bench on it.
+`signoff sim signoff/channel.toml bursts --corner tt -j 2` runs the channel through a wake, then
+one 5 MHz burst of 30 pulses of 5, 6, 8, 15, 22 or 30 fC (one run each, `burst_fc`) and ten 4 fC
+pulses after it; its three rows are missed on the present design and stand in `signoff/pending`.
+The block bench hold_linear (in `make blocks`) finds where the buffer's climb per pulse stops
+growing in proportion to the charge.
 `make crossings-channel` runs the channel's pulse and mc benches at the crossings of the
 passives against the transistors (`signoff/local/channel_crossings.toml`), and `make pictures`
 draws the PNGs of the drawn cells in `doc/`. `make model CORNER=tt` fits the behavioural model at

@@ -222,6 +222,78 @@ schematic hold and the drawn core extracted, CI run of 5012f30). Failures met on
   A bound that re-arms on each pulse, or a stretch that ends with the comparator's low time, is the
   next step for 10 MHz; it is not built.
 
+**Bursts below, near and above the trigger.** The bursts bench runs the channel through a real
+wake, then one 5 MHz burst of a single charge from 22 us and ten 4 fC pulses from 200 ns after the
+burst's last pulse. Each charge is its own run, so the six run side by side. The shift is read as
+the train bench reads it, at sh_out 5 ns before the burst's first pulse and 195 ns after its last.
+Bursts of 30 pulses are long enough. At tt the shift settles within about 5 us of the burst's start
+(15 fC), and 30, 40 and 50 pulses gave the lost counts of a 100-pulse burst at every charge with shifts
+within 0.01 mV of it; at ss the 6 and 22 fC bursts of 30 and 100 pulses agreed within 0.015 mV
+(`signoff sim signoff/channel.toml bursts --corner tt -j 2 --at burst_fc=5,6,8,15,22,30 --at
+burst_count=N`, and at ss for 6 and 22 fC; core extracted, hold schematic):
+
+| burst (tt) | 5 fC | 6 fC | 8 fC | 15 fC | 22 fC | 30 fC |
+|---|---|---|---|---|---|---|
+| 100 pulses: lost, shift (mV) | 0, -0.797 | 0, -0.965 | 0, -1.298 | 3, -2.355 | 5, -3.203 | 0, +0.030 |
+| 30 pulses: lost, shift (mV) | 0, -0.795 | 0, -0.963 | 0, -1.295 | 3, -2.352 | 5, -3.201 | 0, +0.021 |
+
+On the present design the bench gives (`signoff sim signoff/channel.toml bursts --corner C -j 2`,
+30 pulses, core extracted, hold schematic):
+
+| burst | tt: lost, shift (mV) | ss: lost, shift (mV) | ff: lost, shift (mV) |
+|---|---|---|---|
+| 5 fC | 0, -0.795 | 0, -0.859 | 0, -0.705 |
+| 6 fC | 0, -0.963 | 0, -1.043 | 0, -0.853 |
+| 8 fC | 0, -1.295 | 0, -1.410 | 0, -1.137 |
+| 15 fC | 3, -2.352 | 7, -2.665 | 2, -1.923 |
+| 22 fC | 5, -3.201 | 9, -3.844 | 4, -2.471 |
+| 30 fC | 0, +0.021 | 0, -0.283 | 0, +0.145 |
+
+A run of 30 pulses took 1.0 to 2.0 min (100 pulses 2.5 to 3.9 min at tt), and the six charges
+of one corner 3.5 to 5.3 min two at a time, on a host shared with other runs. No burst lost a
+count within itself. The lost counts are those the design review found (R17); its
+shifts read 0.3 to 0.4 mV smaller (1.97 mV at 15 fC, tt), from decks that were not kept, so the
+difference is not traced. Three of the bench's rows are missed: count_after_bursts at 15 and 22 fC
+at every corner, shift_after_held_bursts at 8, 15 and 22 fC at every corner, and
+shift_after_small_bursts at 6 fC at ss (1.043 mV against 1 mV).
+
+Below the trigger the shift grows in proportion to the charge: 0.16, 0.17 and 0.14 mV a fC at tt,
+ss and ff. That is the baseline loop restoring the mean of a unipolar train, since the buffer is
+still linear at these charges (below). Its output's area is 27 mV ns a fC at tt, so at 5 MHz
+its mean rises 0.136 mV a fC, about 0.17 mV at the shaper's output through the buffer's gain of
+0.8 (model fit, tt). A 5 MHz burst therefore reaches 0.8 mV near 5 fC (4.6 fC at ss) whatever the
+buffer's linear range, and every pulse from there up must be held for the 0.8 mV row.
+
+**The buffer's linear limit is 8 to 16 fC, not 2.5 fC.** The hold_linear deck drives the buffer
+through the track-and-hold with en low (tracking), with one CR-RC pulse every 3 us from 0.25 to
+30 fC. Each pulse has the peak and area of the channel's own 4 fC pulse at the corner (pulse bench,
+core extracted: 1.068, 0.973 and 1.084 mV/fC with time constants of 11.7, 14.2 and 10.15 ns at tt,
+ss and ff). The climb is read 195 ns after each pulse starts, where the next pulse of a 5 MHz train
+would start, and the area of the buffer's excursion over 2.5 us after it. The limit is the charge
+at which the climb falls 20 % below the line through the pulses of 1 fC and less:
+
+| corner | buffer input (mV/fC) | limit (fC) | at the buffer's input (mV) | limit by area (fC) |
+|---|---|---|---|---|
+| tt, schematic buffer | 0.411 | 10.2 | 4.21 | 9.0 |
+| ss, schematic buffer | 0.365 | 7.9 | 2.88 | 7.5 |
+| ff, schematic buffer | 0.435 | 13.8 | 6.02 | 12.6 |
+| tt, extracted buffer | 0.395 | 11.4 | 4.49 | 11.4 |
+| ss, extracted buffer | 0.354 | 8.3 | 2.95 | 9.5 |
+| ff, extracted buffer | 0.413 | 15.8 | 6.53 | 15.2 |
+
+The schematic rows are `signoff sim signoff/local/blocks.toml hold_linear --corner tt,ss,ff`; the
+extracted rows ran the same deck from a scratch configuration that includes channel.toml, with the
+corner's pulse given by `--at`. The buffer follows pulses of 2.9 to 6.5 mV at its input in
+proportion, so the linear range of about 1 mV (2.5 fC) assumed in the architecture's baseline
+holder budget is not borne out. What sets the shift below the trigger is the mean of the train,
+as above.
+
+**The trigger's threshold under mismatch.** Over 16 fixed-seed samples at tt the hold bench's
+threshold runs from 25 to 80 mV of the CSA's fall, mean 50.3 mV and sigma 19.1 mV (about 10 to
+33 fC; the bench steps 5 mV up to 50 mV and 10 mV above), and no sample holds at rest
+(`signoff sim signoff/channel.toml hold --corner tt --samples 16 -j 2`, schematic). Three sigma is
+57 mV, about 24 fC at 2.4 mV a fC.
+
 **Offset sizing against the climb.** A per-device sensitivity of the offset (each device's
 delvto moved by 1 mV at the operating point) times the kit's mismatch per area gives the offset
 rms. It matched every sample of the block bench within 0.03 mV. The gain stage's pair, the
