@@ -398,3 +398,129 @@ before the shaper's output rises; the second of two 100 fC pulses 200 ns apart f
 the trigger's gate noise is 0.42 mV rms against a threshold near 37 mV; with the hold, C_L's excess
 per 100 fC pulse is 0.02 to 0.05 mV against 1.86 to 2.44 mV; the CSA's phase margin loses 0.4 deg
 to 0.1 pF on its output, the baseline loop's 0.6 deg; about 15 uW.
+
+Review of the third landing and of revision 3
+---------------------------------------------
+
+R15 to R21 are the review of the third landing and R22 to R26 the review of revision 3 ("Review of
+the third landing" and "Review of revision 3" in "essence-counter — design review of the plan").
+R22 to R24 belong to the second gain range, which is not built; they stand open with it. Figures
+are from `signoff sim` runs named in the design notes (drawn core extracted, other blocks
+schematic) unless a row names the whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 7 27 24 18
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Bench, row or test
+     - Status
+   * - R15: the offset's budget was never traced to its sources (code sigma 12.9 codes, 7.5 mV, at ss; the buffer's 2.23 mV is under a tenth of the variance)
+     - high
+     - A contributor table, each block alone with 16 samples at ss, then area where it says (plan of revision 4, part A, as the review of that plan corrected it in R27)
+     - Block decks in signoff/local/blocks.toml (buffer, offset_gm, offset_comparator, offset_dac); rows trim_range and offset_cal
+     - open: buffer 2.21 mV and transconductor 1.39 mV rms at ss (16 samples each); the comparator and DAC terms and the area changes are not done; trim_range still missed (pending)
+   * - R16: the calibrated offset is not centred (means +0.26 to +0.38 fC)
+     - medium
+     - A fixed current while cal is high, sized from the mean measured on the resized comparator (R33)
+     - Comparator bench prints the pulse excess and the hysteresis; row offset_cal
+     - open: not built; the comparator bench now prints both terms (pulse excess 0.074 to 0.090 mV, hysteresis 0.119 to 0.135 mV at tt, ss, ff)
+   * - R17: the hold covers pulses over about 20 fC only; 15 and 22 fC bursts lose 4 fC pulses
+     - high
+     - Bursts bench; a trigger that catches every pulse from about 5 fC (below); not built
+     - bursts bench, rows count_after_bursts, shift_after_held_bursts, shift_after_small_bursts
+     - missed (pending): 15 fC loses 3, 7, 2 and 22 fC 5, 9, 4 at tt, ss, ff; shift up to 3.84 mV (22 fC, ss)
+   * - R18: at 10 MHz the baseline cycles within the train
+     - low
+     - Printed, gating nothing
+     - train.baseline_excursion_10mhz_mv beside the stretch row
+     - met: printed at every corner
+   * - R19: a planted fault reruns the model bench
+     - medium
+     - The hysteresis from a short comparator deck in channel.toml (comparator bench, about 40 s a corner); the fault hysteresis_device_short aimed at that row (0.259 mV patched against 0.132 mV at tt); the pulse bench's step capped at 1 ns
+     - Row comparator_hysteresis; fault hysteresis_device_short; the whole run's time
+     - met for the fault; the whole run's time stands over 20 minutes (closing record and pending)
+   * - R20: the hold's netlist carries its design history
+     - low
+     - Short reasons beside the devices, the history in the design notes
+     - Reading
+     - open
+   * - R21: offset_untrimmed is scaled by another DAC's step
+     - low
+     - Scale by the channel's own step, or print the code beside it
+     - mc bench
+     - open: mc prints trim_code beside offset_untrimmed_fc; the scaling is unchanged
+   * - R25: the trigger fires at 6.3 fC at best while the buffer's linear range was taken to end near 2.5 fC
+     - high
+     - The linear limit measured: 7.9 to 15.8 fC (2.9 to 6.5 mV at the buffer's input), so the shift under the trigger is the loop restoring each burst's mean, 0.14 to 0.17 mV a fC at 5 MHz; the trigger must catch every pulse from about 5 fC (0.8 mV) whatever the buffer's range
+     - hold_linear block bench (linear_limit_fc); bursts of 5 and 6 fC; hold bench with 16 samples (threshold sigma 19.1 mV at tt)
+     - open: measured; the trigger is not changed
+   * - R26: an offset cap of 4.5 mV misses its own target
+     - medium
+     - Cap 4.0 mV at ss; a fixed DAC offset for the code's mean
+     - mc at ss on the locked samples and 64 more
+     - open
+
+Review of revision 4 (one reviewer, by reading, hand arithmetic and small runs on the kit)
+------------------------------------------------------------------------------------------
+
+The plan put to the reviewer: part A, the comparator's first stage as a standard-vt pair of about
+96 um2 a device with wider load resistors, the DAC's replica following it, a fixed DAC offset and
+a centring current; part B, a trigger with a 12 mV preamplified threshold; part C, the CI time.
+The reviewer was given the specification, revision 3 and the plan. Its pair figures come from
+the kit's Monte Carlo at 150 samples a device; its trigger timing from a numerical model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 7 27 24 18
+
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Bench, row or test
+     - Status
+   * - R27: a standard-vt comparator pair has no headroom: at ss, 1.62 V, 0 C with its gate at 0.45 V the source of a 96/1 device sits at 1.565 V, 55 mV for the tail
+     - high
+     - The pair stays lvt with about 150 um2 a device (75/2: 1.44 mV on the pair, source at 1.167 V); second stage lvt at four times the area; operating-point margins printed
+     - Comparator deck: tail and pair saturation margins at ss with vbl at its maximum and at ff with vbl at its minimum, DAC at both ends
+     - open: plan corrected, not built
+   * - R28: a standard-vt trigger pair cannot bias at csa_out's level (source at 1.84 V for 10/3 at ss); gain 10 over 200 MHz leaves 12 to 14 fF a side
+     - high
+     - lvt pair with resistive loads, tail from the bias's gm; the CSA's phase margin shown with the pair on csa_out
+     - Trigger operating point at ss; loops bench with the trigger; AC of the preamplifier
+     - open: not built
+   * - R29: the in-pulse threshold is not 5 fC: a 6 fC pulse stays over 12 mV for 1.7 to 4.1 ns and never fires; at +3 sigma 12 fC fires late or not at all
+     - high
+     - Size from the in-pulse firing charge: static, dynamic and 3 sigma within the charge shown safe unheld; the bursts bench since showed that charge is about 5 fC for the 0.8 mV row
+     - Hold bench: firing charge over 16 samples at each corner; bursts of 10 and 12 fC
+     - open: not built
+   * - R30: a 0.5 us coupled reference rides on the pulses (14 to 17 mV under the 100 fC train; 6 to 9 mV toward firing after a -100 fC pulse)
+     - medium
+     - Freeze the reference while the hold is on, or compare with vbl and trim while cal is high
+     - Hold bench: a 100 fC train then small pulses, a -100 fC pulse then quiet, on the extreme samples
+     - open: not built
+   * - R31: the bursts bench adds about 80 core-minutes to CI
+     - medium
+     - Bursts of 30 pulses, which settle as 100 do (within 0.015 mV at tt and ss); each charge its own run
+     - The whole run's time
+     - open: 18 runs of 1 to 2 minutes; the whole run stands over 20 minutes
+   * - R32: the 148 uW left under the power row are spent twice (trigger and the noise room of the second range)
+     - low
+     - One power table before either lands
+     - Row power with both changes in
+     - open
+   * - R33: an 80 nA centring current leaves +0.03 to +0.21 fC
+     - low
+     - Size it from the mean measured on the new comparator, at each corner
+     - Comparator bench (pulse excess); mc mean
+     - open
+
+Checked and holding, by the reviewer: the kit's Monte Carlo moves toxe and nfactor as well as vth0
+(the present lvt 48/0.5 pair is 4.6 mV, about 37 % of the variance at ss); wide load resistors of
+1.41 by about 54.5 um keep 12.6 kOhm at 0.44 % each; a second stage at four times the area adds
+about 0.4 mV; 0.3 pF more on sh_out moves the output filter's pole by under 0.15 ns; the DAC's
+full scale tracks gm1 within 2 % over the corners only if its replica has the pair's W/L and
+current density; a late hold freezes under 0.2 mV; false holds at rest about one in a million
+frames at -3 sigma of a 7 mV threshold.
