@@ -499,6 +499,32 @@ order that passes would be picking draws. A DAC step 26 % wider (the replica res
 samples each, scratch copy, not kept). trim_range stands pending; the lever left is the buffer's
 offset.
 
+**Offset contributors at ss, not finished.** The search's code spreads by 12.6 codes at ss over the
+16 locked samples (7.5 mV at the comparator's input; `signoff sim signoff/channel.toml mc --corner
+ss --samples 16`, extracted core, same draws as the README's run: trim_range -1.263, offset_cal -0.2
+to 0.6 fC). Each block in the threshold's path was run alone from the block decks in
+`signoff/local/blocks.toml`, on the bias generator and with its next stage's load:
+
+| term | mV rms at ss | run |
+|---|---|---|
+| buffer, input to output | 2.21 | buffer, 16 samples |
+| transconductor, input where its current is zero | 1.39 | gm, 16 samples |
+| comparator's first-stage pair | 2.84 | offset_comparator_shares, vth0 sensitivities |
+| comparator's first-stage load resistors | 1.20 | same |
+| comparator's later stages (second stage 1.1 a device, third 0.34) | 1.68 | same |
+| DAC cells and reference at mid-scale | 0.05 | same |
+| sum in quadrature | 4.4 | |
+
+The comparator's rows are each device's threshold (or resistance) moved at the operating point, times
+the kit's sigma for its area, at mid-scale; they take vth0 alone. The kit's Monte Carlo moves toxe and
+nfactor too, and on the present lvt 48/0.5 pair gives 3.23 mV a device, 4.6 mV on the pair (design
+review of revision 4, R27's check at 150 samples), which lifts the sum to about 5.7 mV. The gap to
+7.5 mV (a sigma from 16 samples has an 18 % standard error) is not traced yet, and the comparator's
+and DAC's own 16-sample runs at ss are not done. Even so the first-stage pair is the largest single
+term, so the area goes there first: an lvt pair of about 150 um2 a device (R27 showed that a
+standard-vt pair leaves the tail no room at ss, 1.62 V, 0 C), wider load resistors and a larger
+second stage. That change is not made yet (signoff/pending, offset_contributors).
+
 ## Comparator
 
 **A -100 fC pulse was counted.** The CSA output rises 135 mV in 2 ns, the summing node jumps
