@@ -421,7 +421,7 @@ schematic) unless a row names the whole run.
      - high
      - A contributor table, each block alone with 16 samples at ss, then area where it says (plan of revision 4, part A, as the review of that plan corrected it in R27)
      - Block decks in signoff/local/blocks.toml (buffer, offset_gm, offset_comparator, offset_dac); rows trim_range and offset_cal
-     - open: buffer 2.21 mV and transconductor 1.39 mV rms at ss (16 samples each); the comparator and DAC terms and the area changes are not done; trim_range still missed (pending)
+     - open: buffer 2.21 mV and transconductor 1.44 mV rms at ss (16 samples each); the comparator and DAC terms and the area changes are not done; trim_range still missed (pending)
    * - R16: the calibrated offset is not centred (means +0.26 to +0.38 fC)
      - medium
      - A fixed current while cal is high, sized from the mean measured on the resized comparator (R33)

@@ -508,7 +508,7 @@ to 0.6 fC). Each block in the threshold's path was run alone from the block deck
 | term | mV rms at ss | run |
 |---|---|---|
 | buffer, input to output | 2.21 | buffer, 16 samples |
-| transconductor, input where its current is zero | 1.39 | gm, 16 samples |
+| transconductor, input where its current is zero | 1.44 | gm, 16 samples |
 | comparator's first-stage pair | 2.84 | offset_comparator_shares, vth0 sensitivities |
 | comparator's first-stage load resistors | 1.20 | same |
 | comparator's later stages (second stage 1.1 a device, third 0.34) | 1.68 | same |
