@@ -24,8 +24,9 @@ comparator's threshold offset, so the channel can be duty-cycled between frames.
 
 ## Results
 
-All figures are from one `.ci/run` on a clean clone of commit 5012f30 (2026-12-24), which ran
-`signoff run` on signoff/channel.toml and signoff/core.toml in 31 min 4 s on 8 cores (rc 0). The
+All figures are from one `.ci/run` on a clean clone of commit fb930b7 (2026-12-24), which ran
+`signoff run` on signoff/channel.toml and signoff/core.toml in 26 min 19 s on 8 cores (rc 0), with
+other simulations sharing the machine. The
 three drawn cells (ec_csa, ec_blh_buffer, ec_blh_gm) are simulated from their extracted layouts
 (capacitance only, parallel fingers merged), the other blocks, the track-and-hold ec_blh_hold
 among them, from their schematics with junction areas, and the wiring between the blocks from
@@ -33,13 +34,14 @@ estimated loads, since the top level is not drawn. signoff's table says "on the 
 every channel row because part of the channel is still schematic. The logic is co-simulated.
 Corners: tt 1.8 V 27 C; ss 1.62 V 0 C, high R and C; ff 1.98 V 85 C, low R and C; rows with
 temperatures run each corner at 0, 27 and 85 C. "Worst" is the worst value over the corners,
-temperatures and samples the row names. `doc/datasheet.md` has the whole table as `make
-datasheet` printed it, with typical values and margins.
+temperatures and samples the row names. `doc/datasheet.md` has the whole table of the run of commit
+5012f30 as `make datasheet` printed it, with typical values and margins; the figures of this run
+differ from it only where the table below says.
 
 | row | limit | worst | where | least to greatest | source | status |
 |---|---|---|---|---|---|---|
-| gain (mV/fC) | 0.8 to 1.3 | 1.175 | ff, 0 C | 0.971 to 1.175 | transistors | met |
-| peaking (ns) | at most 25 | 22.77 | ss, 0 C | 14.0 to 22.8 | transistors | met |
+| gain (mV/fC) | 0.8 to 1.3 | 1.181 | ff, 0 C | 0.973 to 1.181 | transistors | met |
+| peaking (ns) | at most 25 | 22.74 | ss, 0 C | 14.1 to 22.7 | transistors | met |
 | baseline_shift, 100 fC at 5 MHz (mV) | at most 8 | 0.30 | ff | 0.12 to 0.30 | transistors | met |
 | enc (e- rms) | at most 1500 | 1486 | ss, 85 C | 1224 to 1486 | transistors, .noise | met |
 | offset_cal (fC), 16 samples a corner | -1 to 1 | 0.7 | tt, sample 6 | -0.2 to 0.7 | transistors | met |
@@ -60,11 +62,16 @@ datasheet` printed it, with typical values and margins.
 | baseline_shift_10mhz (mV), stretch | at most 10 | 10.6 | ss | 1.2 to 10.6 | transistors | missed at ss |
 | inl up to 500 fC (%), stretch | at most 3 | 24.3 | ss | 16.3 to 24.3 | model | missed |
 | count_after_burst (counts), own row | 0 | 0 | tt, ss, ff | 0 | transistors | met |
+| count_after_bursts (counts), own row: 5 MHz bursts of 5 to 30 fC | 0 | 9 | ss, 22 fC | 0 to 9 (lost after 15 and 22 fC at every corner) | transistors | missed (pending) |
+| shift_after_held_bursts (mV), own row: 8, 15, 22, 30 fC | at most 0.8 | 3.84 | ss, 22 fC | 0.02 to 3.84 | transistors | missed (pending) |
+| shift_after_small_bursts (mV), own row: 5, 6 fC | at most 1 | 1.043 | ss, 6 fC | 0.705 to 1.043 | transistors | missed (pending) |
+| baseline_excursion_10mhz (mV), printed | | -32.7 | ss | -32.7, -10.1, +3.3 at ss, tt, ff | transistors | |
+| pulse_excess (mV), printed | | 0.090 | ff | 0.074 to 0.090 | transistors, comparator and DAC alone (schematic) | |
 | offset_after_pulsed_wake (fC), own row | -1 to 1 | 0.8 | ff | 0.5 to 0.8 | transistors | met |
 | settled_at_done (mV), own row | at most 1 | 0.50 | ss | 0.25 to 0.50 | transistors | met |
 | comparator_low_at_done (us), own row | at least 0.5 | 3.49 | ss | 3.49 to 4.30 | transistors | met |
 | counter_reading (counts), own row | 0 | 0 | tt, ss, ff | 0 | transistors and logic | met |
-| comparator_hysteresis (mV), own row | at most 0.2 | 0.178 | ff | 0.123 to 0.178 | model | met |
+| comparator_hysteresis (mV), own row | at most 0.2 | 0.135 | ff | 0.119 to 0.135 | transistors, comparator and DAC alone (schematic) | met |
 | hold_latency, hold_negative_latency (ns), own rows | at most 4 | 2.39, 1.97 | ss | 2.01 to 2.39, 1.39 to 1.97 | transistors, schematic block | met |
 | hold_stretch, hold_negative_length (ns), own rows | 20 to 45, 100 to 180 | 26.5, 160.5 | ff, ss | 26.5 to 34.6, 139 to 161 | transistors, schematic block | met |
 | hold_bound (ns), own row | 250 to 600 | 375 | ff | 375 to 424 | transistors, schematic block | met |
@@ -78,16 +85,20 @@ datasheet` printed it, with typical values and margins.
 | core: buffer down slew (V/us), extracted | 0.03 to 0.12 | 0.058 | ss | 0.058 to 0.077 | extracted layout | met |
 | core: DRC, LVS of the three cells; fault gm_pair_drain_crossed | zero, match; caught | | | | | met |
 
-The channel ended SIGNOFF OPEN: the only failure, trim_range at ss, stands in the pending list
-with its reason (the track-and-hold's devices joined the netlist ahead of others, which then drew
-new fixed-seed mismatch; -0.94 with the earlier draws; the row has no margin). The core ended
-SIGNOFF PASS. An earlier clean-clone run of commit 1416e05, the same circuit before the pending
-row, ended SIGNOFF FAIL on that row with the same figures in 28 min 54 s; a clean clone of 667fddf, whose changes
-to it are comments and documents, gave the same figures in 30 min 4 s (rc 0, channel OPEN, core
-PASS, pytest 146 passed; nothing beside the clone, so signoff compared no lock). The whole run now takes
-30 to 31 min against the 15 to 17 min before the track-and-hold: its switching lengthens the train
-bench from about 5 to 10 min a corner and the model bench's transistor trains. Within the 10 MHz
-train the baseline swings to -32 mV at ss before it settles (`doc/curve_baseline.png`). Outside
+The channel ended SIGNOFF OPEN, with 36 of 40 items met and pytest 167 passed. Its four failures
+stand in the pending list with their reasons. trim_range at ss is the same figure as before (the
+offset's contributor table is begun in the design notes). The three bursts rows fail because the
+track-and-hold's trigger fires only at 19 to 25 fC while the loop restores each smaller burst's
+mean, 0.14 to 0.17 mV a fC at 5 MHz. The core ended SIGNOFF PASS. Nothing stood beside the clone,
+so signoff compared no lock. `signoff run signoff/channel.toml` on the working tree of commit
+6c421c7, beside the lock (lock PASS), gave the same figures for every row the two runs share, but
+gain and peaking, which moved with the pulse bench's step. Core-minutes of the channel's benches in this
+run, from the run folders' times on the loaded host: mc 54.0 (48 runs), bursts 32.5 (18), train 28.8
+(3, the longest 10.3 min), model 19.3 (3), pulse 17.4 (9), wake_pulsed 9.8, hold 8.6, wake 4.6, flow
+4.5, comparator 2.9, loops 1.6, noise 1.3, startup and logic under 1. The planted faults took 60 s
+against 534 s before, since the hysteresis fault now fails a 40-second comparator deck in place of
+three model benches, and the pulse bench's step is capped at 1 ns in place of 0.5 ns (gain 0.2 to
+0.5 % higher at tt, design notes, Benches). The whole run stays over the 20 minutes it aims at. Within the 10 MHz train the baseline swings to -32 mV at ss before it settles (`doc/curve_baseline.png`). Outside
 CI, the channel's pulse and mc benches were run where the passives cross the transistors' corner
 (design notes, Crossings of the ranges): the gain reaches 1.42 mV/fC at ss with low R and C and
 the peaking time 26.3 ns at ff with high R and C, both in the pending list; the track-and-hold's
