@@ -1,11 +1,5 @@
-* baseline holder's track-and-hold: the buffer sees the shaper's output through a switch that opens
-* while a large pulse is on, so the buffer does not climb on it. The switch opens on a trigger from
-* the csa's output, which leads the shaper's output by about 5 ns (the shaper's output first rises
-* 0.2 mV 6.4 to 7.9 ns after the charge arrives, csa_out has fallen 20 mV at 1.4 to 1.6 ns for
-* 100 fC; hand runs of the parked channel, tt, ss, ff); the comparator keeps it open while it is high, and a stretch
-* after, until the pulse's tail is under 0.3 mV.
-* in: shaper output; trig: csa output; comp: comparator output; en: counting (done);
-* out: the buffer's input; ib: the buffer's bias line (1 uA a 1/2 nmos unit)
+* in: shaper output; trig: csa output, which leads it by about 5 ns; comp: comparator output;
+* en: counting (done); out: the buffer's input; ib: the buffer's bias line (1 uA a 1/2 nmos unit)
 .subckt ec_blh_hold in trig comp en out ib vdd vss
 
 * input inverters
@@ -20,21 +14,14 @@ xic2 cb comp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 
 xnb0 pb ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb0 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* trigger: csa_out coupled onto the gate of a pmos at 2 uA, biased from a diode replica of itself;
-* its drain is pulled down by 3 uA, so it turns past its load once csa_out has fallen by about
-* n u_t ln 1.5 over the coupling at dc (near 17 mV, 3 sigma of the pair's estimated mismatch),
-* and by 45 to 60 mV (19 to 25 fC) within the csa's pulse (hold bench at the corners and
-* crossings); 1.25 was faster still but left 9 mV at dc, under 2 sigma (hand runs of the hold
-* bench on the kit's corner libraries). a cascode holds its drain 0.5 V under vdd, as the replica's is:
-* without it the pmos's channel-length modulation set the threshold (10 to 80 mV over ff, tt and
-* ss, hold block bench). an nmos pair with a 2:1 offset was tried: its small-signal speed at the
-* threshold, against the csa's 40 ns pulse, left it over 80 mV and 4 to 5 ns late
+* trigger: csa_out coupled onto a pmos at 2 uA, biased from a diode replica of itself, against a
+* 3 uA load: it fires once csa_out falls about n u_t ln 1.5 at dc, 45 to 60 mV within a pulse.
+* the cascode holds its drain where the replica's is, so channel-length modulation does not set
+* the threshold
 xnb1a gr ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb1b gr ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpr gr gr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2 M and 0.2 pF: a coupling time constant near 0.5 us, so the undershoot after a -100 fC pulse
-* (csa_out up 250 mV for about 12 ns) is about 4 mV, far from the threshold (at 50 ns, 10 to 13 mV
-* of undershoot fired it under 15 mV of mismatch)
+* 2 M and 0.2 pF: about 0.5 us, so the undershoot after a -100 fC pulse is about 4 mV
 xrb gr g vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xcc trig g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xpt pc g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -72,11 +59,8 @@ xih2 hs y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=
 xih3 hsb hs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xih4 hsb hs vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
-* negative trigger: the same on a rise of csa_out (negative charge), an nmos at 2 uA against a
-* 3 uA pmos load, with its own coupling. a negative pulse held out of the buffer leaves no lift:
-* followed down at the buffer's fast rate and climbed back at its slow one, a -100 fC pulse lifted
-* the baseline 2.4 to 3.4 mV over 1 us with the 45 ns low-pass below, over the threshold, and a
-* 4 fC pulse was lost at tt and ff (train)
+* negative trigger: the same on a rise of csa_out, an nmos at 2 uA against a 3 uA pmos load, so a
+* negative pulse is not followed down at the buffer's fast rate and climbed back at its slow one
 xpn1 gn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpn2 gn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnr gn gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -95,11 +79,9 @@ xpl3 dn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xtnxn tnx dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xtnxp tnx dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
-* the negative trigger starts nothing within about 300 ns of a positive hold: under 100 fC pulses
-* the coupling follows csa_out's mean, and between pulses csa_out then reads as a rise. blanked only
-* while a positive hold was on, it merged the holds at 10 MHz, the bound ended them, and the shift
-* rose to 31.6 mV at tt; with no negative trigger it was 0.88 mV (train). w charges at 1 uA into
-* 340 fF once the positive hold ends and falls at once while it is on; qt is high once w is up
+* the negative trigger starts nothing within about 300 ns of a positive hold, since under 100 fC
+* pulses its coupling follows csa_out's mean and csa_out then reads as a rise between pulses.
+* w charges at 1 uA into 340 fF once the positive hold ends and falls at once while it is on
 xpw w1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1 w hs w1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 xsw2 w hs vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
@@ -153,21 +135,12 @@ xtn6 tn2 lb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3
 xih5 hold track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
 xih6 hold track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
-* track-and-hold: 100 k into 0.4 pF with the buffer's input, a 45 ns low-pass inside the baseline
-* loop (crossover near 150 kHz, 2.4 deg there). the shaper's output sees over 120 k at 5 MHz:
-* 20 k into 1 pF took 5 % off the gain and put 3 % on the enc (noise and pulse benches, tt). the
-* shaper's output dips 4 to 8 mV, 1.5 to 5 ns after the charge arrives, before it rises; the hold
-* keeps what of the dip has reached it, -0.03 to -0.5 mV at 100 fC, less the longer this low-pass
-* (hand runs of the block fed the parked channel's own pulses, tt, ss, ff)
+* track-and-hold: 100 k into 0.4 pF with the buffer's input, a 45 ns low-pass (2.4 deg at the
+* baseline loop's crossover); the shaper's output sees over 120 k at 5 MHz
 xriso in a vss sky130_fd_pr__res_high_po w=0.35 l=100
-* nmos switch 0.84/0.15 (the shaper's output rests at 0.52 to 0.64 V, where a pmos would be off),
-* with a dummy on each side. opening, the switch leaves about half its channel charge on each side
-* and each dummy takes its half back; closing, the switch draws its charge from both nodes, mostly
-* from the held capacitor, and the two dummies give back the whole of it. with the held side's
-* dummy alone, half the charge was missing after each release: 0.4 to 1.4 mV on the held node,
-* settling through 100 k (model fit of the hold, tt, ss, ff). the held side's dummy is 0.5 wide
-* against the near side's 0.42, for the edges' unequal timing; what is left (0.16 to 0.37 mV held,
-* 0.02 to 0.26 mV at the release, hold bench) moves with the corner more than with this width
+* nmos switch (the shaper's output rests at 0.52 to 0.64 V, where a pmos would be off), a dummy on
+* each side: closing, the switch draws its charge mostly from the held side, and both dummies give
+* it back. the held side's dummy is 0.5 wide against 0.42 for the edges' unequal timing
 xsn a track out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xdn out hold out vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16
 xda a hold a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2

@@ -445,8 +445,8 @@ schematic) unless a row names the whole run.
    * - R20: the hold's netlist carries its design history
      - low
      - Short reasons beside the devices, the history in the design notes
-     - Reading
-     - open
+     - Reading; the netlist's devices unchanged (only comment lines differ)
+     - met
    * - R21: offset_untrimmed is scaled by another DAC's step
      - low
      - Scale by the channel's own step, or print the code beside it

@@ -193,7 +193,9 @@ schematic hold and the drawn core extracted, CI run of 5012f30). Failures met on
   replica's is; with a 1.5:1 load the threshold is 45 to 50 mV of the CSA's fall at tt, ss and ff
   and up to 60 mV at the crossings (about 19 to 25 fC; hold bench, CI run of 5012f30 and `make
   crossings`). An nmos pair with a 2:1 offset was too slow near its threshold (over 80 mV, 4 to
-  5 ns late).
+  5 ns late). A 1.25:1 load fired faster still but left about 9 mV of threshold at dc, under
+  two sigma of the pair's estimated mismatch (hand runs of the hold bench on the kit's corner
+  libraries), so the load is 1.5:1.
 - The coupling's undershoot after a -100 fC pulse came within 17 mV of the threshold with a 50 ns
   coupling (review H1); 2 MOhm and 0.2 pF make it about 0.5 us.
 - With the hold's 45 ns low-pass, a -100 fC pulse lifted the baseline 2.4 to 3.4 mV for about 1 us,
