@@ -516,6 +516,11 @@ the kit's Monte Carlo at 150 samples a device; its trigger timing from a numeric
      - Size it from the mean measured on the new comparator, at each corner
      - Comparator bench (pulse excess); mc mean
      - open
+   * - Datasheet: input polarity reversed; vth's source and pd at power-up unstated; the model's linearity given as the channel's
+     - high
+     - Pins rows in, vth and pd, Noise and Limitations rewritten
+     - Pulse bench's two gains; noise bench read against ground, outside CI
+     - met
 
 Checked and holding, by the reviewer: the kit's Monte Carlo moves toxe and nfactor as well as vth0
 (the present lvt 48/0.5 pair is 4.6 mV, about 37 % of the variance at ss); wide load resistors of

@@ -20,11 +20,11 @@ The supply range is 1.62 to 1.98 V and the temperature range 0 to 85 C.
 
 | pin | direction | description |
 |---|---|---|
-| in | input | detector node, 5 pF to ground; negative charge gives a positive pulse |
-| vth | input | comparator threshold, a bench voltage 2 fC above vbl in the counting state |
+| in | input | detector node, 5 pF to ground; positive charge (current into the pin) gives a positive pulse and is counted; negative charge, such as a photomultiplier anode's, gives a negative pulse and is not counted |
+| vth | input | comparator threshold, vbl plus 2 fC times the gain, from a source in series with the vbl pin; a threshold referenced to ground adds vbl's noise, and the enc then fails its 1500 e- limit at ss, 85 C |
 | vbl | output | baseline reference, from a replica of the input device, filtered |
 | clk | input | 10 MHz sequencer clock |
-| pd | input | power-down, high active; asynchronous |
+| pd | input | power-down, high active; asynchronous; pd must be high while the supply ramps, since the logic has no power-on reset; the channel calibrates when pd is released |
 | frame | input | frame strobe in the clk domain, one cycle high: freezes the last frame's count and starts the next |
 | comp | output | comparator output, one pulse a counted event |
 | trim5 .. trim0 | output | trim code found by the search, held in RUN |
@@ -124,9 +124,10 @@ the layout) were each caught in the same run.
 
 The equivalent noise charge is an estimate from `.noise` of the whole channel in the counting
 state with a 5 pF detector, since ngspice's devices are silent in transient. Shares of the output
-noise power by device, integrated from 1 kHz to 1 GHz at the shaper output against vbl
-(per-device `.noise` of the noise bench's deck, schematic, ss at 85 C, where the enc is highest,
-before the drawn core was extracted; design notes, Noise):
+noise power by device, integrated from 1 kHz to 1 GHz at the shaper output against vbl, which is
+what the comparator sees with vth built on vbl (per-device `.noise` of the noise bench's deck,
+schematic, ss at 85 C, where the enc is highest, before the drawn core was extracted; design
+notes, Noise):
 
 | source | share |
 |---|---|
@@ -199,8 +200,12 @@ same run).
   track-and-hold's holds merge, the 400 ns bound ends them, and the buffer climbs until they part.
 - Pulses under the track-and-hold's trigger (about 19 to 25 fC) reach the buffer as before it and
   move the baseline as the slew-limited buffer allows.
-- The peak stays on the line up to 210 fC and is 5 % short at 300 fC, where the CSA's output runs
-  out of room (inl 16.3 % up to 500 fC at tt on the model, stretch).
+- On the model the peak stays on the line up to 210 fC and is 5 % short at 300 fC, where the
+  CSA's output runs out of room (inl 16.3 % up to 500 fC at tt, stretch). On transistors the peak
+  grows faster than the charge: the pulse bench's 100 fC gain is above its 4 fC gain at every
+  corner and temperature, by 1.4 % at ff, 85 C to 16.2 % at ss, 0 C (`signoff sim
+  signoff/channel.toml pulse --corner tt,ss,ff` on commit 33ddeb7, drawn core extracted), so the
+  model's line does not describe the channel there.
 - Where the passives' corner crosses the transistors' (ss with low R and C, ff with high R and C),
   the gain reaches 1.42 mV/fC and the peaking time 26.3 ns (schematic, design notes, Crossings).
 - Long records on the model (`make model-linearity`, `model-efficiency`, `model-wake`) are in the

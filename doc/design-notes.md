@@ -692,10 +692,14 @@ signoff/channel.toml model --corner C`.
 500 fC on the model (37.5 % to 1 pC, `make model-linearity`), and the transistors agree at 1 pC
 (428 mV against the model's 424 mV). At 500 fC the CSA's output would have to fall Q/Cf = 1.5 V
 below its rest, and the room is 0.43 V (model fit, tt): above about 150 fC the rest of the charge
-waits on the input until Rf makes room. The shaper's peak stays on the line up to 210 fC, since
-the late charge still arrives within the shaping time; it is 5 % short at 300 fC and 26 % short
-at 500 fC (`make model-linearity` on the parameters of `make model CORNER=tt`, commit 1387f81). A
-range for such charges is the second gain range that later work adds.
+waits on the input until Rf makes room. On the model the shaper's peak stays on the line up to
+210 fC, since the late charge still arrives within the shaping time; it is 5 % short at 300 fC
+and 26 % short at 500 fC (`make model-linearity` on the parameters of `make model CORNER=tt`,
+commit 1387f81). On transistors the peak grows faster than the charge: the pulse bench's 100 fC
+gain is above its 4 fC gain at every corner and temperature, by 1.4 % at ff, 85 C to 16.2 % at
+ss, 0 C and 6.9 % at tt, 27 C (`signoff sim signoff/channel.toml pulse --corner tt,ss,ff` on commit
+33ddeb7, drawn core extracted), so the model's line does not describe the channel there. A range
+for such charges is the second gain range that later work adds.
 
 **Records on the model.** From the parameters that `make model CORNER=tt` fitted (commit
 1387f81, extracted core). Counting efficiency for Poisson streams of 10^5 pulses each, fixed
