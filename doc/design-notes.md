@@ -573,6 +573,16 @@ temp=27`, extracted core; a 2 ns cap gave 1.0719 and 1.1468). The gain moves wit
 linearly, so the 0.5 ns figure itself sits a few tenths of a percent from the converged one, far
 inside the row's 10 % margin. The cap is 1 ns.
 
+**The train past its time-out on a slower host.** A clean clone's `.ci/run` of commit f4cd05f,
+whose change was to documents alone, ended SIGNOFF FAIL on the channel after 72 min: all three
+train runs passed their 30-minute time-out, so baseline_shift, power, count_tt, count,
+count_after_burst and counter_reading had no value. Cause: the host runs a core about three times
+slower than the one the time-outs were set on; in the same run a pulse run took 5.3 to 7.1 min
+and an mc sample 3.8 min on average, against about 1.9 and 1.1 core-minutes in the CI run of fb930b7
+(README, Results), and the pulse bench alone, six runs at a time, took 4.4 to 5.6 min a run. The
+train's longest run took 10.3 min there. Fix: the train's time-out is 60 minutes; a hung run still
+fails it.
+
 **The threshold staircase put in wrong charges.** The wake and mc decks drew their staircase from a
 behavioural current source, a unit triangle scaled by floor() of the time. Its corners were not
 breakpoints, and with the transient step capped at 10 ns some steps were integrated across the
