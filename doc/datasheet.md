@@ -21,7 +21,7 @@ The supply range is 1.62 to 1.98 V and the temperature range 0 to 85 C.
 | pin | direction | description |
 |---|---|---|
 | in | input | detector node, 5 pF to ground; positive charge (current into the pin) gives a positive pulse and is counted; negative charge, such as a photomultiplier anode's, gives a negative pulse and is not counted |
-| vth | input | comparator threshold, vbl plus 2 fC times the gain, from a source in series with the vbl pin; a threshold referenced to ground adds vbl's noise, and the enc then fails its 1500 e- limit at ss, 85 C |
+| vth | input | comparator threshold, vbl plus 2 fC times the gain, from a source in series with the vbl pin; a threshold referenced to ground adds vbl's noise, and the enc then fails its 1500 e- limit at ss, 85 C (1547 e- rms: the noise bench read against ground on commit 33ddeb7, drawn core extracted, outside CI) |
 | vbl | output | baseline reference, from a replica of the input device, filtered |
 | clk | input | 10 MHz sequencer clock |
 | pd | input | power-down, high active; asynchronous; pd must be high while the supply ramps, since the logic has no power-on reset; the channel calibrates when pd is released |

@@ -581,7 +581,8 @@ slower than the one the time-outs were set on; in the same run a pulse run took 
 and an mc sample 3.8 min on average, against about 1.9 and 1.1 core-minutes in the CI run of fb930b7
 (README, Results), and the pulse bench alone, six runs at a time, took 4.4 to 5.6 min a run. The
 train's longest run took 10.3 min there. Fix: the train's time-out is 60 minutes; a hung run still
-fails it.
+fails it. In the clean clone's `.ci/run` of commit 266161c on the same host the three train runs
+took 25.9 to 29.6 min, and the whole run 62 min 34 s.
 
 **The threshold staircase put in wrong charges.** The wake and mc decks drew their staircase from a
 behavioural current source, a unit triangle scaled by floor() of the time. Its corners were not
